@@ -1,0 +1,51 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+export TMPDIR := /tmp
+
+.PHONY: all gmid rtl cycle test unit signoff plots clean
+
+all: gmid rtl cycle
+
+gmid: build/gmid/.done
+
+build/gmid/.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py build
+	touch $@
+
+rtl: build/rtl/sequencer.spice
+
+build/rtl/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
+	mkdir -p build/rtl
+	LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+
+build/rtl/sequencer.spice: build/rtl/sequencer.v tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py build/rtl/sequencer.v -o $@
+
+# the whole macro from reset through two stores, typical corner
+cycle: rtl
+	$(SIGNOFF) sim signoff/pomba.toml cycle --corner tt
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# SIGNOFF OPEN passes: what fails stands in signoff/pending
+signoff: rtl
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+		code=$${PIPESTATUS[0]}; \
+		last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+		[ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+plots: gmid
+	$(PYTHON) tools/gmid.py plot doc/gmid.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+store testbench: one wake window, the store, and the first EN after it
+* gmin = 1e-15 comes from the configuration's spice options
+* the first store runs twice, from every held node at 0 V and at VDD
+
+.include core.spice
+.include trim_search.spice
+
+.param held_start=0
+vdd vdd 0 {vsup}
+
+* count 123 starts at 200 ns, one period is 500 ns
+ven_bias en_bias_n 0 pwl(0 {vsup} 200n {vsup} 201n 0 2950n 0 2951n {vsup})
+vstore store_n 0 pwl(0 {vsup} 1450n {vsup} 1451n 0 2950n 0 2951n {vsup})
+vstr str_n 0 pwl(0 {vsup} 1700n {vsup} 1701n 0 2700n 0 2701n {vsup})
+ven en_n 0 pulse({vsup} 0 300n 1n 1n 24n 500n)
+
+.ic v(xcore.vhold)={held_start*vdd}
+.ic v(vcasc)={held_start*vdd}
+.ic v(xcore.vbn)={held_start*vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach start 0 1
+  alterparam held_start=$start
+  reset
+  save v(en) v(str) i(vtail) @m.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id] v(xcore.xhold.tail_drain) v(xload1.drain) v(xcore.xhold.sample_bar) v(xcore.xhold.replica_gate)
+  tran 1n 3.5u 0 2n
+  let en = v(en)
+  let str = v(str)
+  let i_tail = i(vtail)
+  let i_mrep = @m.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id]
+  let mrep_drain = v(xcore.xhold.tail_drain)
+  let tail_drain = v(xload1.drain)
+  let switch_gate = v(xcore.xhold.sample_bar)
+  let mrep_gate = v(xcore.xhold.replica_gate)
+  set name = store_from_$start
+  wrdata $name en str i_tail i_mrep mrep_drain tail_drain switch_gate mrep_gate
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+module sequencer (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic EN,
+    input  logic TEST,
+    output logic EN_BIAS,
+    output logic STR,
+    output logic BUF_EN,
+    output logic READY
+);
+
+  localparam logic [6:0] WAKE = 7'd123;
+  localparam logic [6:0] STORE = 7'd126;
+  localparam logic [6:0] LAST = 7'd127;
+
+  logic       clear_n;
+  logic       armed;
+  logic       armed_late;
+  logic [6:0] count;
+  logic       awake;
+  logic       store_enable;
+
+  // test mode restarts the sequence like a reset, because the held voltages are stale by then
+  assign clear_n = RST_N & ~TEST;
+
+  // reset release, synchronised to clk
+  // Each register leaves reset half a period before the edge it samples on: releasing a register
+  // just after its own edge breaks its removal time, and the counter then leaves 123 half-loaded.
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) armed <= 1'b0;
+    else armed <= 1'b1;
+
+  always_ff @(negedge CLK or negedge clear_n)
+    if (!clear_n) armed_late <= 1'b0;
+    else armed_late <= armed;
+
+  // period counter and rising-edge events
+  always_ff @(posedge CLK or negedge armed_late)
+    if (!armed_late) begin
+      count <= WAKE;
+      awake <= 1'b1;
+      STR   <= 1'b0;
+      READY <= 1'b0;
+    end else begin
+      count <= count + 7'd1;
+      awake <= count >= WAKE - 7'd1 && count != LAST;
+      STR   <= count == STORE - 7'd1 || count == STORE;
+      READY <= READY || (STR && count == LAST);
+    end
+
+  // half-period events
+  always_ff @(negedge CLK or negedge armed)
+    if (!armed) store_enable <= 1'b0;
+    else store_enable <= count >= STORE - 7'd1;
+
+  // each output is one gate of register outputs
+  assign EN_BIAS = awake | store_enable;
+  assign BUF_EN  = EN | store_enable;
+
+endmodule
