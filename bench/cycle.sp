@@ -17,8 +17,9 @@ vdrive drive 0 {vsup}
 vclock clock_n 0 pulse({vsup} 0 250n 1n 1n 249n 500n)
 ven en_n 0 pulse({vsup} 0 350n 1n 1n 24n 500n)
 vreset reset 0 pwl(0 {vsup} 200n {vsup} 201n 0)
-xclock clock_n 0 0 drive drive clk sky130_fd_sc_hd__inv_2
-xen en_n 0 0 drive drive en sky130_fd_sc_hd__inv_2
+* the trim search, with TEST high, stops the clock and EN to save time steps
+xclock clock_n test 0 0 drive drive clk sky130_fd_sc_hd__nor2_2
+xen en_n test 0 0 drive drive en sky130_fd_sc_hd__nor2_2
 xreset reset 0 0 drive drive rst_n sky130_fd_sc_hd__inv_2
 xtrim drive trim0 trim1 trim2 trim3 test trim_drivers
 vtester itest 0 0.9

@@ -101,7 +101,7 @@ Second review
    * - S1
      - A PMOS sample switch with its gate at 0 V conducts only while the node it passes lies above its threshold (near 1 V for pfet_01v8). A held node that leakage left near VDD could then not be pulled down to 0.75 V by the next store, and VBN's diode voltage could not pass at all.
      - serious
-     - pfet_01v8_lvt switches, and a transmission gate for VBN.
+     - pfet_01v8_lvt switches for VHOLD and VCASC, and a transmission gate for VBN, each of the VCASC and VBN paths two switches in series with the middle node parked on a rail in hold.
      - The store testbench runs the first store from every held node at 0 V and at VDD.
    * - S2
      - Leakage raises VHOLD, so the held current grows, and a droop figure taken as a fall would be negative and pass any leakage; the store, step, cycle and model errors had the same gap.

@@ -8,7 +8,7 @@ xen_p en_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xen_n en_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * break-before-make
-* Each phase is requested only once the other phase's last switch gate has been sensed off, so the
+* each phase is requested only once the other phase's last switch gate has been sensed off, so the
 * dead time follows the real gate edges at every corner instead of a matched delay.
 * hold request, nor of EN and pass_sense
 xhold_p1 hold_stack EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
@@ -65,7 +65,7 @@ xshare_drive_n share share_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 
 * transmission gate
 * gm/ID 3.3 at L 0.35 and 1.06 V of gate drive (ss, 1.62 V, 0 C), 31 uA/um, 350 ohm for 30 um
-* A wider gate only adds line and gate capacitance, which slows the wake-up behind the buffer.
+* a wider gate only adds line and gate capacitance, which slows the wake-up behind the buffer.
 * four fingers of 7.5 um with the two inner diffusions on VTAIL
 xpass_p VTAIL pass_n VBUF VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=13.05 pd=32.3 ps=63.5
 * gm/ID 9.9 at L 0.15 and 0.75 V of gate drive (tt), 33 uA/um, and nearly off at ss
@@ -77,7 +77,7 @@ xpull_down VTAIL pull_down VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 * precharge reservoir
 * 1 um recharges the reservoir well within the 475 ns that EN is low
 xprecharge reservoir precharge_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The share switch is an nfet because a pfet_01v8_lvt with no gate drive and VDD across it leaks
+* the share switch is an nfet because a pfet_01v8_lvt with no gate drive and VDD across it leaks
 * about 1 uA at ff, 70 C, which the reservoir would draw from VDD through every hold period.
 * gm/ID 10.5 at L 0.15 and 0.8 V of gate drive at the end of the share (ss, 1.62 V, 0 C), 30 uA/um
 xshare reservoir share VTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
