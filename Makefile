@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
+CROSSED_CORNERS := ss_hot ff_cold ff_cold_low ff_rc_high ss_rc_low
+CROSSED_BENCHES := trim startup loop store wake step droop powerup
 
-.PHONY: all gmid rtl cycle test unit signoff plots clean
+.PHONY: all gmid rtl cycle test unit signoff crossed plots clean
 
 all: gmid rtl cycle
 
@@ -33,16 +35,26 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# SIGNOFF OPEN passes: what fails stands in signoff/pending
+# the configurations run side by side, the macro's on most of the cores; SIGNOFF OPEN passes,
+# because what fails there stands in signoff/pending
+JOBS_pomba ?= 6
 signoff: rtl
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-		code=$${PIPESTATUS[0]}; \
-		last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	@mkdir -p build; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		jobs=$(JOBS_pomba); [ $$name = pomba ] || jobs=1; \
+		( start=$$(date +%s); $(SIGNOFF) run -j $$jobs $$config > build/$$name.signoff.log 2>&1; \
+		  echo $$? > build/$$name.signoff.code; echo $$(( $$(date +%s) - start )) > build/$$name.signoff.seconds ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		cat build/$$name.signoff.log; echo "$$name: signoff run took $$(cat build/$$name.signoff.seconds) s"; \
+		last=$$(tail -n 1 build/$$name.signoff.log); \
 		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-		[ $$code -eq 0 ] || status=1; \
+		[ "$$(cat build/$$name.signoff.code)" = 0 ] || status=1; \
 	done; exit $$status
+
+crossed: rtl
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+		$(SIGNOFF) sim bench/crossed.toml $$bench --corner $$corner --samples 0 | tee -a build/crossed.log; done; done
 
 plots: gmid
 	$(PYTHON) tools/gmid.py plot doc/gmid.png

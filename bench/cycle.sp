@@ -1,9 +1,11 @@
 cycle testbench: the whole macro with its sequencer, from reset through two stores and a hold
 * gmin = 1e-15 comes from the configuration's spice options
 * the loads and the input drivers have their own supplies, so vdd carries the macro's current alone
+* the reference-set current is the mirror's replica branch, which MREP carries in the store
 * at the default reltol the kit's flip-flops sometimes settle into the wrong state at a clock edge
 
-.option reltol=1e-4
+* a looser truncation-error bound and KLU halve the CPU time of the 67 us run
+.option reltol=1e-4 trtol=20 klu
 
 .include ../ip/pomba.spice
 .include ../ip/pomba_core.spice
@@ -30,14 +32,14 @@ cready ready 0 20f
 .include receiver.spice
 
 .control
-save v(en) v(xdut.str) i(vtail) i(vdd) @m.xdut.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id] v(ready)
+save v(en) v(xdut.str) i(vtail) i(vdd) @m.xdut.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id] v(ready)
 set wr_singlescale
 set wr_vecnames
-tran 1n 67.6u 0 5n
+tran 1n 67.6u 0 20n
 let en = v(en)
 let str = v(xdut.str)
 let i_tail = i(vtail)
-let i_mrep = @m.xdut.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id]
+let i_mrep = @m.xdut.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_vdd = i(vdd)
 let ready = v(ready)
 wrdata cycle en str i_tail i_mrep i_vdd ready
