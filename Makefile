@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
 
-.PHONY: all gmid rtl cycle test unit signoff plots clean
+.PHONY: all gmid rtl layout cycle test unit signoff plots clean
 
 all: gmid rtl cycle
 
@@ -23,6 +23,16 @@ build/rtl/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 
 build/rtl/sequencer.spice: build/rtl/sequencer.v tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py build/rtl/sequencer.v -o $@
+
+layout: build/layout/hold.gds
+
+# magic leaves a failed script at its prompt, so a missing GDS is the error
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
 # the whole macro from reset through two stores, typical corner
 cycle: rtl
