@@ -1,11 +1,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
 
-.PHONY: all gmid rtl layout cycle test unit signoff plots clean
+.PHONY: all gmid rtl layout cycle test unit signoff plots layout-plots clean
 
 all: gmid rtl cycle
 
@@ -56,6 +57,11 @@ signoff: rtl
 
 plots: gmid
 	$(PYTHON) tools/gmid.py plot doc/gmid.png
+
+layout-plots: doc/hold.png
+
+doc/%.png: build/layout/%.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
 
 clean:
 	rm -rf build
