@@ -25,7 +25,7 @@ build/rtl/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 build/rtl/sequencer.spice: build/rtl/sequencer.v tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py build/rtl/sequencer.v -o $@
 
-layout: build/layout/hold.gds
+layout: build/layout/hold.gds build/layout/buffer.gds
 
 # magic leaves a failed script at its prompt, so a missing GDS is the error
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -45,7 +45,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # SIGNOFF OPEN passes: what fails stands in signoff/pending
-signoff: rtl
+signoff: rtl layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
@@ -58,7 +58,7 @@ signoff: rtl
 plots: gmid
 	$(PYTHON) tools/gmid.py plot doc/gmid.png
 
-layout-plots: doc/hold.png
+layout-plots: doc/hold.png doc/buffer.png
 
 doc/%.png: build/layout/%.gds tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@

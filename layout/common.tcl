@@ -236,6 +236,10 @@ proc taps {kind x0 x1 y net} {
     terminal $net sd $tie $y
 }
 
+proc well {x0 x1} {
+    paint_rect nwell [expr {$x0 - 0.2}] [expr {$::tap_level - 0.4}] [expr {$x1 + 0.4}] 0.9
+}
+
 # one m3 track a net, first in the list at the top; a gate's track must lie above
 # the tracks of its own source and drain, because its via pads would touch their m2
 proc route {order bottom pitch {extend {}}} {

@@ -5,10 +5,6 @@ load hold
 set gap 0.6
 set tap_level -5.0
 
-proc well {x0 x1} {
-    paint_rect nwell [expr {$x0 - 0.2}] [expr {$::tap_level - 0.4}] [expr {$x1 + 0.4}] 0.9
-}
-
 # pfet group: cascode and bias switches, logic
 set group [set x 1.0]
 set x [chain plvt $x {VCASC {sample 0.35 0.42} VCASC {sample_bar 0.35 0.84} cascode_middle {sample_bar 0.35 0.84} VCASC_IN}]
