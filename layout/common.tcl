@@ -127,8 +127,6 @@ proc mos {name device w l x gate_net left right} {
 #   items alternate: column net (or "-" for bare diffusion), then {gate_net l w}
 #   joined: one poly bar over every gate, with one contact at its middle
 proc chain {kind x items {joined 0}} {
-    set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
     set gate_layers [dict create n nmos p pmos nlvt nmoslvt plvt pmoslvt]
     set channel [dict get $gate_layers $kind]
     if {[string index $kind 0] eq "n"} {
@@ -192,7 +190,7 @@ proc chain {kind x items {joined 0}} {
         paint_rect $channel $x0 -$w $x1 0
         paint_rect poly $x0 [expr {-$w - 0.13}] $x1 -$w
         paint_rect poly $x0 0 $x1 0.155
-        }
+    }
     if {$joined} {
         set first [lindex $gates 0 1]
         set last [lindex $gates end 2]
@@ -291,7 +289,6 @@ proc mim {name w l nx ny x y {flip 0}} {
     dict set params l $l
     dict set params nx $nx
     dict set params ny $ny
-    dict set params bconnect 0
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
     select cell $name

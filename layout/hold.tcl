@@ -91,6 +91,8 @@ via3 $stack $held_level
 # storage
 paint_rect metal3 [expr {$stack - 0.25}] [expr {$held_level - 0.25}] [expr {$stack + 0.25}] [expr {$held_level + 0.25}]
 lassign [mim tail_cap 22.2 22.2 2 2 [expr {$stack + 2.0}] -12.0] tx0 ty0
+
+# paint in the array's own internal units, whose origin is its centre
 proc tail {layer x0 y0 x1 y1} {
     paint_rect $layer [expr {$::tx0 + ($x0 + 4932) / 200.0}] [expr {$::ty0 + ($y0 + 4760) / 200.0}] \
         [expr {$::tx0 + ($x1 + 4932) / 200.0}] [expr {$::ty0 + ($y1 + 4760) / 200.0}]
@@ -114,14 +116,14 @@ set vbn_level [dict get $tracks VBN]
 set vcasc_level [dict get $tracks VCASC]
 lassign [mim bias_cap 15.7 15.7 1 1 -23.56 [expr {$vss_level - 8.05}] 1] bx0 by0 bx1 by1
 lassign [mim cascode_cap 22.2 22.2 1 1 -30.06 [expr {$by0 - 1.5 - 22.6}] 1] cx0 cy0 cx1 cy1
-set cascode_middle [expr {($cy0 + $cy1) / 2.0}]
-paint_rect metal3 -4.5 $cascode_middle -3.9 $vss_level
-paint_rect metal3 [expr {$cx1 - 1.5}] [expr {$cascode_middle - 0.3}] -3.9 [expr {$cascode_middle + 0.3}]
+set cascode_centre [expr {($cy0 + $cy1) / 2.0}]
+paint_rect metal3 -4.5 $cascode_centre -3.9 $vss_level
+paint_rect metal3 [expr {$cx1 - 1.5}] [expr {$cascode_centre - 0.3}] -3.9 [expr {$cascode_centre + 0.3}]
 via3 -2.5 $vbn_level
 paint_rect metal4 [expr {$bx1 - 3.0}] [expr {$vbn_level - 0.25}] -2.31 [expr {$vbn_level + 0.25}]
 via3 -1.2 $vcasc_level
-paint_rect metal4 -1.45 [expr {$cascode_middle + 1.0}] -0.95 [expr {$vcasc_level + 0.19}]
-paint_rect metal4 [expr {$cx1 - 3.0}] [expr {$cascode_middle + 0.75}] -0.95 [expr {$cascode_middle + 1.25}]
+paint_rect metal4 -1.45 [expr {$cascode_centre + 1.0}] -0.95 [expr {$vcasc_level + 0.19}]
+paint_rect metal4 [expr {$cx1 - 3.0}] [expr {$cascode_centre + 0.75}] -0.95 [expr {$cascode_centre + 1.25}]
 
 # ports
 foreach net {STR VREP VBUF VCASC_IN VCASC VBN_IN VBN VDD VSS} {
