@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -7,7 +8,7 @@ export TMPDIR := /tmp
 CROSSED_CORNERS := ss_hot ff_cold ff_cold_low ff_rc_high ss_rc_low
 CROSSED_BENCHES := trim startup loop store wake step droop powerup
 
-.PHONY: all gmid rtl cycle test unit signoff crossed plots clean
+.PHONY: all gmid rtl layout cycle test unit signoff crossed plots layout-plots clean
 
 all: gmid rtl cycle
 
@@ -26,6 +27,16 @@ build/rtl/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 build/rtl/sequencer.spice: build/rtl/sequencer.v tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py build/rtl/sequencer.v -o $@
 
+layout: build/layout/hold.gds build/layout/buffer.gds
+
+# magic leaves a failed script at its prompt, so a missing GDS is the error
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
 # the whole macro from reset through two stores, typical corner
 cycle: rtl
 	$(SIGNOFF) sim signoff/pomba.toml cycle --corner tt
@@ -38,7 +49,7 @@ unit:
 # the configurations run side by side, the macro's on most of the cores; SIGNOFF OPEN passes,
 # because what fails there stands in signoff/pending
 JOBS_pomba ?= 6
-signoff: rtl
+signoff: rtl layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@mkdir -p build; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		jobs=$(JOBS_pomba); [ $$name = pomba ] || jobs=1; \
@@ -58,6 +69,11 @@ crossed: rtl
 
 plots: gmid
 	$(PYTHON) tools/gmid.py plot doc/gmid.png
+
+layout-plots: doc/hold.png doc/buffer.png
+
+doc/%.png: build/layout/%.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
 
 clean:
 	rm -rf build
