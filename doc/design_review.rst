@@ -118,3 +118,103 @@ Second review
      - minor
      - None needed in the circuit. The hold cell keeps the shared held diffusion and the reverse-biased switches, and the figures above are read as pA where the plan wrote fA.
      - droop at 70 C at every corner measures the held current directly.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was simulated at the three corners on the schematic, with estimated wire loads, and its waveforms were read where the figures below point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A 100 mV supply step moved the tail current by 1.09% at ss_cold, 0 C, because the diode side of the follower's input pair and the output side of its mirror both carry VDD on their drains (19 mV of offset per volt). Longer channels gave 0.86% but slowed the wake to 17.5 ns.
+     - serious
+     - The follower's supply sensitivity is lowered at its cause, without a slower wake.
+     - supply_step at 0 C and 70 C at every corner; buffer_step in the buffer's own configuration.
+   * - C2
+     - The wake-up took 14.5 ns at ss_cold, 0 C against 15 ns, leaving nothing for the drawn wiring on VBUF and VTAIL.
+     - serious
+     - A closer precharge level and a faster follower, aiming at 11 ns on the schematic.
+     - wake_settle at 0 C and 70 C at every corner.
+   * - C3
+     - When STR rose, the clamp released VREP at 0 V and the mirror drove it to 1.19 V while MREP's long channel still turned on. The sample switch closed onto that, VHOLD rose 5.6 mV, and every EN inside the store window read up to 3.0% high.
+     - serious
+     - VREP is preset from VBUF between the clamp's release and the switch's closing, and the switches stay open until the replica carries its current.
+     - function and function_typical at every corner; the store testbench prints VHOLD's step at the closing.
+   * - C4
+     - The reference's mismatch moved the needed trim code by about one code (6% of current), so a tenth of the ff_hot samples chose code 0 and some could not be trimmed within 5%.
+     - serious
+     - The devices that dominate the mismatch are enlarged and the code range is centred on the process spread.
+     - trimmed_samples, the trimmed current of each of 30 mismatch samples at every corner, printed by the store testbench.
+   * - C5
+     - The trim procedure accepted a sheet whose nearest code missed 10 uA by far, and did not check that the readings were reference currents in microamps rising with the code.
+     - moderate
+     - Such sheets are refused with a clear message and no code chosen.
+     - tests/test_trim.py, each case in both orders of the rows.
+   * - C6
+     - With RST_N released while VDD still ramped, the first store was made at 1.4 V and held a current 4.4% off for a whole cycle.
+     - moderate
+     - RST_N must stay low until VDD has been in range for 1 us, and the datasheet states it.
+     - powerup_store and powerup_ready at every corner.
+   * - C7
+     - CI took 18 minutes on an idle machine and 36 on a loaded one, mostly the three cycle runs, before any layout check or fault.
+     - minor
+     - The cycle run uses a looser truncation-error bound and KLU, and the configurations run side by side.
+     - CI time in each closing record.
+
+Review of the revised plan
+--------------------------
+
+The revised plan and the first-cut circuits were read for what breaks once the core is drawn and the model, logic and flow arrive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The unit tail is eight L = 1.25 um segments in series, which carry 23% less than one L = 10 um channel at the same gate voltage, so a tail drawn as one channel would neither match the schematic in LVS nor the receiver's loads.
+     - serious
+     - The hold cell draws MREP as eight gates on one diffusion, exactly as the netlist has it, and the receiver must draw its tails the same way.
+     - LVS of the hold cell; store_error on the extracted hold cell.
+   * - P2
+     - A five-transistor follower at fixed current trades the wake against supply rejection, and the wake budget grows by the tail channel's 2 ns lag.
+     - serious
+     - The buffer is redesigned to meet both on the schematic with room for the layout.
+     - supply_step and wake_settle at every corner.
+   * - P3
+     - Lines that move once after the switches open and stay moved through hold leave their coupling on VHOLD as a permanent error, 1% of current for 5 fF from a full-swing line.
+     - moderate
+     - Every such net is kept off the held nodes in the drawing.
+     - The hold cell's testbench prints each net's extracted coupling to VHOLD (0.16 fF in total).
+   * - P4
+     - The transistor droop at 70 C is set by the first EN's buffer state after the store, not by leakage, so a model built on leakage alone, or one that prints zero, would pass model_droop.
+     - moderate
+     - The model must reproduce the first EN's offset, and its droop equation gets a unit test of known leakage and capacitance.
+     - model_droop (not built yet, signoff/pending).
+   * - P5
+     - A fault that patches only the schematic of a drawn cell leaves its extracted netlist untouched.
+     - moderate
+     - A circuit fault in a drawn cell patches the schematic and the drawing script together, and its build redraws the cell.
+     - The open-dummy fault patches the drawing script and rebuilds it with make layout.
+   * - P6
+     - The configurations ran one after another, so faults and two layout configurations had little of the 30 minutes left.
+     - moderate
+     - The configurations run side by side and each reports its own time.
+     - CI time in each closing record.
+   * - P7
+     - The stock flow would synthesise the sequencer again, so its slack would judge a netlist that no transistor run covers.
+     - minor
+     - The flow must take the project's own synthesised netlist.
+     - flow_setup and flow_hold (not built yet, signoff/pending).
