@@ -38,7 +38,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
 # the whole macro from reset through two stores, typical corner
-cycle: rtl
+cycle: rtl layout
 	$(SIGNOFF) sim signoff/pomba.toml cycle --corner tt
 
 test: unit signoff
@@ -63,7 +63,7 @@ signoff: rtl layout
 		[ "$$(cat build/$$name.signoff.code)" = 0 ] || status=1; \
 	done; exit $$status
 
-crossed: rtl
+crossed: rtl layout
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 		$(SIGNOFF) sim bench/crossed.toml $$bench --corner $$corner --samples 0 | tee -a build/crossed.log; done; done
 
