@@ -42,7 +42,7 @@ rstore_itest store_itest store_itest_bias 1k
 xstore_hold VDD VSS high store_vrep store_vbuf store_vhold store_vcasc_in store_vcasc store_vbn_in store_vbn hold
 vprobe_store store_vhold store_vhold_buffer dc 0 ac 1
 iprobe_store 0 store_vhold_buffer dc 0 ac 0
-xstore_buffer VDD VSS high store_vhold_buffer store_vbn store_vbuf buffer
+xstore_buffer VDD VSS high store_vhold_buffer store_vbuf store_vbn store_vbuf buffer
 xstore_gating VDD VSS low store_vbuf store_vtail gating
 xstore_load1 VDD VSS store_vtail store_vcasc VCM VSS receiver_load
 xstore_load2 VDD VSS store_vtail store_vcasc VCM VSS receiver_load
@@ -62,7 +62,7 @@ xrated_mirror VDD VSS high low rated_vbp rated_vrep rated_vcasc_in rated_vbn_in 
 vrated_itest rated_itest_bias 0 0.9
 rrated_itest rated_itest rated_itest_bias 1k
 xrated_input VSS rated_vrep rated_vcasc_in replica_diode
-xrated_amplifier VDD VSS high rated_vrep rated_minus rated_vbn_in rated_vbuf buffer_amplifier
+xrated_buffer VDD VSS high rated_vrep rated_minus rated_vbn_in rated_vbuf buffer
 vprobe_rated rated_vbuf rated_minus dc 0 ac 1
 iprobe_rated 0 rated_minus dc 0 ac 0
 xrated_gating VDD VSS high rated_vbuf rated_vtail gating
@@ -77,7 +77,7 @@ xlight_mirror VDD VSS high low light_vbp light_vrep light_vcasc_in light_vbn_in 
 vlight_itest light_itest_bias 0 0.9
 rlight_itest light_itest light_itest_bias 1k
 xlight_input VSS light_vrep light_vcasc_in replica_diode
-xlight_amplifier VDD VSS high light_vrep light_minus light_vbn_in light_vbuf buffer_amplifier
+xlight_buffer VDD VSS high light_vrep light_minus light_vbn_in light_vbuf buffer
 vprobe_light light_vbuf light_minus dc 0 ac 1
 iprobe_light 0 light_minus dc 0 ac 0
 xlight_gating VDD VSS low light_vbuf light_vtail gating
@@ -140,7 +140,7 @@ echo "phase_margin_deg = $&pm_store_deg"
 * operating points in the store
 op
 echo "operating point in the store: device, id (uA), vgs, vds, vdsat (V)"
-foreach device xstore_buffer.xamplifier.xm1.msky130_fd_pr__nfet_01v8_lvt xstore_buffer.xamplifier.xm2.msky130_fd_pr__nfet_01v8_lvt xstore_buffer.xamplifier.xm3.msky130_fd_pr__pfet_01v8_lvt xstore_buffer.xamplifier.xm4.msky130_fd_pr__pfet_01v8_lvt xstore_buffer.xamplifier.xm5.msky130_fd_pr__nfet_01v8 xstore_buffer.xamplifier.xm6.msky130_fd_pr__nfet_01v8 xstore_hold.xcascode.msky130_fd_pr__nfet_01v8_lvt xstore_hold.xreplica1.msky130_fd_pr__nfet_01v8 xstore_hold.xreplica8.msky130_fd_pr__nfet_01v8 xstore_mirror.xreplica_mirror.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_cascode.msky130_fd_pr__nfet_01v8_lvt xstore_mirror.xline_tail1.msky130_fd_pr__nfet_01v8 xstore_mirror.xbias_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xbias_diode.msky130_fd_pr__nfet_01v8
+foreach device xstore_buffer.xinput_plus.msky130_fd_pr__nfet_01v8 xstore_buffer.xinput_minus.msky130_fd_pr__nfet_01v8 xstore_buffer.xcascode.msky130_fd_pr__nfet_01v8_lvt xstore_buffer.xmirror_diode.msky130_fd_pr__pfet_01v8_lvt xstore_buffer.xmirror_output.msky130_fd_pr__pfet_01v8_lvt xstore_buffer.xtail.msky130_fd_pr__nfet_01v8 xstore_buffer.xenable.msky130_fd_pr__nfet_01v8 xstore_hold.xcascode.msky130_fd_pr__nfet_01v8_lvt xstore_hold.xreplica1.msky130_fd_pr__nfet_01v8 xstore_hold.xreplica8.msky130_fd_pr__nfet_01v8 xstore_mirror.xreplica_mirror.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_cascode.msky130_fd_pr__nfet_01v8_lvt xstore_mirror.xline_tail1.msky130_fd_pr__nfet_01v8 xstore_mirror.xbias_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xbias_diode.msky130_fd_pr__nfet_01v8
   let op_id = 1e6*@m.{$device}[id]
   let op_vgs = @m.{$device}[vgs]
   let op_vds = @m.{$device}[vds]

@@ -1,20 +1,26 @@
-.subckt buffer VDD VSS BUF_EN VHOLD VBN VBUF
-xamplifier VDD VSS BUF_EN VHOLD VBUF VBN VBUF buffer_amplifier
-.ends buffer
-
-* the follower's feedback gate has its own port here, so that a testbench can break the loop
-.subckt buffer_amplifier VDD VSS BUF_EN PLUS MINUS VBN OUT
+.subckt buffer VDD VSS BUF_EN VHOLD VFEEDBACK VBN VBUF
 
 * input pair
-xm1 mirror PLUS common VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ gm/ID 20 at L 0.5, 0.9 uA/um for 25 uA, 14 um^2 of gate on the held node
-xm2 OUT MINUS common VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as xm1
+xinput_plus inner VHOLD common VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gm/ID 19 at L 0.35, standard threshold to leave the cascode room
+xinput_minus VBUF VFEEDBACK common VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xinput_plus
+
+* diode-side cascode
+* only the diode side is cascoded, because the output side's drain sits on VBUF and does not follow VDD.
+* the gate sits on VHOLD. On VFEEDBACK it put a second path into the follower's loop and left 40 degrees
+* of phase margin at the light load. Its overlap to the mirror node still carries about 4 mV per volt of
+* supply onto the held node, which sets the cascode's width.
+xcascode mirror VHOLD inner VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gm/ID 22, wide lvt for the input's drain headroom
 
 * mirror load
-xm3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 8 at L 1, 1.4 uA/um, gm/gds 65 for supply rejection
-xm4 OUT mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as xm3
+xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 5.5 at L 1, small gate for a fast mirror node
+xmirror_output VBUF mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xmirror_diode
 
 * tail and enable
-xm5 common VBN source VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten bias diodes, gm/ID 12.9 at L 1, 2.5 uA/um
-xm6 source BUF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten bias diode switches
+xtail common VBN source VSS sky130_fd_pr__nfet_01v8 w=27 l=1 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16 $ 13.5 bias diodes, about 65 uA
+xenable source BUF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16 $ as the tail, a few mV of drop
 
-.ends buffer_amplifier
+* idle current
+* a fraction of a microamp keeps VBUF on VHOLD between EN pulses, so the next wake-up starts without a reversed step.
+xidle common VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long channel
+
+.ends buffer

@@ -60,8 +60,9 @@ xshare_p2 share_n share_late_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 * series nfets 1 um to match the pfets
 xshare_n1 share_n pass_request share_stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xshare_n2 share_stack share_late_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xshare_drive_p share share_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshare_drive_n share share_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* share driver sized for the 40 um share switch
+xshare_drive_p share share_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshare_drive_n share share_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * transmission gate
 * gm/ID 3.3 at L 0.35 and 1.06 V of gate drive (ss, 1.62 V, 0 C), 31 uA/um, 350 ohm for 30 um
@@ -77,12 +78,13 @@ xpull_down VTAIL pull_down VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 * precharge reservoir
 * 1 um recharges the reservoir well within the 475 ns that EN is low
 xprecharge reservoir precharge_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the share switch is an nfet because a pfet_01v8_lvt with no gate drive and VDD across it leaks
-* about 1 uA at ff, 70 C, which the reservoir would draw from VDD through every hold period.
-* gm/ID 10.5 at L 0.15 and 0.8 V of gate drive at the end of the share (ss, 1.62 V, 0 C), 30 uA/um
-xshare reservoir share VTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 11.4 um square, about 0.27 pF, which shares VTAIL to 68 to 90% of the held voltage for every process
-* and supply from 1.62 to 1.98 V
-xreservoir reservoir VSS sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+* share switches
+* an nfet_01v8_lvt with a standard pfet_01v8 beside it, because the nfet alone stops near 0.92 V at ss,
+* 1.62 V, and a pfet_01v8_lvt with no gate drive leaks about 1 uA from the reservoir at ff, 70 C.
+xshare VTAIL share reservoir VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 1 kohm at tt, so the share ends within its 2 ns window
+xshare_p VTAIL share_n reservoir VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.53 pd=31.16 ps=46.74 $ carries the end of the share at ss
+* 23 um square, about 1.1 pF. It holds more charge than the line needs at once, because the load tails'
+* long channels keep drawing gate charge for several ns after the share, and the buffer then only tops up.
+xreservoir reservoir VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 .ends gating

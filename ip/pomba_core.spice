@@ -3,7 +3,7 @@
 xreference VDD VSS EN_BIAS TRIM0 TRIM1 TRIM2 TRIM3 VBP reference
 xbias_mirror VDD VSS EN_BIAS TEST VBP VREP VCASC_IN VBN_IN ITEST bias_mirror
 xhold VDD VSS STR VREP VBUF VHOLD VCASC_IN VCASC VBN_IN VBN hold
-xbuffer VDD VSS BUF_EN VHOLD VBN VBUF buffer
+xbuffer VDD VSS BUF_EN VHOLD VBUF VBN VBUF buffer
 xgating VDD VSS EN VBUF VTAIL gating
 
 * estimated wiring until the layout exists
