@@ -16,11 +16,11 @@ xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 
 xmirror_output VBUF mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xmirror_diode
 
 * tail and enable
-xtail common VBN source VSS sky130_fd_pr__nfet_01v8 w=27 l=1 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16 $ 13.5 bias diodes, about 65 uA
+xtail common VBN source VSS sky130_fd_pr__nfet_01v8 w=27 l=1 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16 $ 13.5 bias diodes, 67 uA at 0 C and 84 uA at 70 C
 xenable source BUF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16 $ as the tail, a few mV of drop
 
 * idle current
-* a fraction of a microamp keeps VBUF on VHOLD between EN pulses, so the next wake-up starts without a reversed step.
+* about 0.4 uA keeps VBUF on VHOLD between EN pulses, so the next wake-up starts without a reversed step.
 xidle common VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long channel
 
 .ends buffer
