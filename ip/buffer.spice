@@ -20,7 +20,7 @@ xtail common VBN source VSS sky130_fd_pr__nfet_01v8 w=27 l=1 nf=2 ad=3.92 as=7.8
 xenable source BUF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=3.92 as=7.83 pd=27.58 ps=55.16 $ as the tail, a few mV of drop
 
 * idle current
-* about 0.4 uA keeps VBUF on VHOLD between EN pulses, so the next wake-up starts without a reversed step.
-xidle common VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long channel
+* a fraction of a microamp keeps VBUF on VHOLD between EN pulses, so the next wake-up starts without a reversed step.
+xidle common VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 12 for about 0.15 uA
 
 .ends buffer
