@@ -1,11 +1,11 @@
 store testbench: one wake window, the store, and the first EN after it
 * gmin = 1e-15 comes from the configuration's spice options
-* the first store runs twice, from every held node at 0 V and at VDD
+* the first store runs from every held node at 0 V and at VDD, then a refresh starts from the values that the first one held
 
 .include core.spice
 .include trim_search.spice
 
-.param held_start=0
+.param held_start=0 held_tail=0 held_cascode=0 held_bias=0
 vdd vdd 0 {vsup}
 
 * count 123 starts at 200 ns, one period is 500 ns
@@ -14,17 +14,25 @@ vstore store_n 0 pwl(0 {vsup} 1450n {vsup} 1451n 0 2950n 0 2951n {vsup})
 vstr str_n 0 pwl(0 {vsup} 1700n {vsup} 1701n 0 2700n 0 2701n {vsup})
 ven en_n 0 pulse({vsup} 0 300n 1n 1n 24n 500n)
 
-.ic v(xcore.vhold)={held_start*vdd}
-.ic v(vcasc)={held_start*vdd}
-.ic v(xcore.vbn)={held_start*vdd}
+.ic v(xcore.vhold)={held_start*vdd + held_tail}
+.ic v(vcasc)={held_start*vdd + held_cascode}
+.ic v(xcore.vbn)={held_start*vdd + held_bias}
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach start 0 1
-  alterparam held_start=$start
+* pass 2 is the refresh
+foreach start 0 1 2
+  if $start eq 2
+    alterparam held_start = 0
+    alterparam held_tail = $tail_held
+    alterparam held_cascode = $cascode_held
+    alterparam held_bias = $bias_held
+  else
+    alterparam held_start = $start
+  end
   reset
-  save v(en) v(str) i(vtail) @m.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id] v(xcore.xhold.tail_drain) v(xload1.drain) v(xcore.xhold.sample_bar) v(xcore.xhold.replica_gate)
+  save v(en) v(str) i(vtail) @m.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id] v(xcore.xhold.tail_drain) v(xload1.drain) v(xcore.xhold.sample_bar) v(xcore.xhold.replica_gate) v(xcore.vhold) v(vcasc) v(xcore.vbn)
   tran 1n 3.5u 0 2n
   let en = v(en)
   let str = v(str)
@@ -34,8 +42,22 @@ foreach start 0 1
   let tail_drain = v(xload1.drain)
   let switch_gate = v(xcore.xhold.sample_bar)
   let mrep_gate = v(xcore.xhold.replica_gate)
+  let vhold = v(xcore.vhold)
   set name = store_from_$start
-  wrdata $name en str i_tail i_mrep mrep_drain tail_drain switch_gate mrep_gate
+  if $start eq 2
+    set name = store_refresh
+  end
+  wrdata $name en str i_tail i_mrep mrep_drain tail_drain switch_gate mrep_gate vhold
+
+  * the held values 700 ns into hold start the refresh
+  if $start eq 0
+    meas tran tail_value find v(xcore.vhold) at=3.4u
+    meas tran cascode_value find v(vcasc) at=3.4u
+    meas tran bias_value find v(xcore.vbn) at=3.4u
+    set tail_held = "$&tail_value"
+    set cascode_held = "$&cascode_value"
+    set bias_held = "$&bias_value"
+  end
 end
 .endc
 .end

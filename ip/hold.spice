@@ -7,14 +7,14 @@ xstrobe_p strobe str_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 xstrobe_n strobe str_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 
 * edge delay
-xdelay1_p delay1 strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L 2 makes each stage near 2 ns, 7 ns for four at tt
-xdelay1_n delay1 strobe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
-xdelay2_p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as above
-xdelay2_n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
-xdelay3_p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as above
-xdelay3_n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
-xdelay4_p delayed delay3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as above
-xdelay4_n delayed delay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
+xdelay1_p delay1 strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L 4, so the four stages keep the switches open 21 to 39 ns after STR rises, until the long replica channel carries its current
+xdelay1_n delay1 strobe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
+xdelay2_p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as above
+xdelay2_n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
+xdelay3_p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as above
+xdelay3_n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
+xdelay4_p delayed delay3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as above
+xdelay4_n delayed delay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
 
 * sample phase
 * the switches close after the delay and open at once
@@ -52,6 +52,15 @@ xcascode VREP VCASC_IN tail_drain VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=1 ad=1
 xgate_n replica_gate loop VBUF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm with xgate_p, far above the store loop against the 0.24 pF gate
 xgate_p replica_gate loop_bar VBUF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, to pass 1.05 V at 1.62 V
 xgate_off replica_gate loop_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the replica gate in under 1 ns
+
+* replica drain preset
+* VREP is held on VBUF from the clamp's release until the tail switch has closed, so the switch closes onto the held voltage
+* instead of the mirror's overshoot while the long replica channel turns on
+xpreset_bar_pa preset_bar strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum nand
+xpreset_bar_pb preset_bar sample_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum nand
+xpreset_bar_na preset_bar strobe preset_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0 pd=2.26 ps=0 $ doubled for the stack
+xpreset_bar_nb preset_stack sample_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0 as=0.24 pd=0 ps=2.26 $ doubled for the stack
+xpreset VREP preset_bar VBUF VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt passes 1.05 V at 1.62 V, a few kOhm against the mirror's 10 uA
 
 * replica drain clamp
 xclamp VREP loop_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the mirror's 10 uA with VREP under 10 mV

@@ -159,6 +159,49 @@ class StoreTest(unittest.TestCase):
         self.assertAlmostEqual(measure.store(held_waves([5e-6]))["error_pct"], 50, places=6)
 
 
+def store_window_waves(step, window_currents=(10e-6, 10e-6), closing=230e-9):
+    """STR high from 200 to 1000 ns; the switches close at closing, where VHOLD steps by step; ENs at 300 and 800 ns read
+    window_currents, and the EN after STR falls reads 10 uA against MREP's 10 uA."""
+    waves = held_waves([10e-6])
+    time = waves["time"]
+    waves["switch_gate"] = VDD - logic(time, [(closing, 1000.5e-9)])
+    waves["mrep_gate"] = VDD - logic(time, [(203e-9, 1003.5e-9)])
+    waves["vhold"] = 1.0 + step * numpy.clip((time - closing) / 2e-9, 0, 1)
+    inside = [(300e-9, 325e-9), (800e-9, 825e-9)]
+    waves["en"] = numpy.maximum(waves["en"], logic(time, inside))
+    for (rise, fall), current in zip(inside, window_currents):
+        waves["i_tail"][(time >= rise) & (time <= fall + 1e-9)] = current
+    return waves
+
+
+class StoreWindowTest(unittest.TestCase):
+    def test_close_step_either_sign(self):
+        for step in (2.5e-3, -2.5e-3):
+            self.assertAlmostEqual(measure.store(store_window_waves(step))["close_step_mv"], step * 1e3, places=6)
+
+    def test_close_step_after_late_closing(self):
+        figures = measure.store(store_window_waves(-1e-3, closing=260e-9))
+        self.assertAlmostEqual(figures["close_step_mv"], -1.0, places=6)
+
+    def test_switches_never_closed(self):
+        waves = store_window_waves(1e-3)
+        waves["switch_gate"] = VDD - logic(waves["time"], [(1200e-9, 1400e-9)])
+        with self.assertRaisesRegex(measure.WaveformError, "never close before STR falls"):
+            measure.store(waves)
+
+    def test_window_worst_either_order(self):
+        for currents in ((10.1e-6, 9.7e-6), (9.7e-6, 10.1e-6)):
+            figures = measure.store(store_window_waves(0, currents))
+            self.assertAlmostEqual(figures["window_error_pct"], 3.0, places=6)
+            self.assertAlmostEqual(figures["error_pct"], 0.0, places=6)
+
+    def test_window_against_mrep(self):
+        self.assertAlmostEqual(measure.store(store_window_waves(0, (20e-6, 10e-6)))["window_error_pct"], 100, places=6)
+
+    def test_no_window_figure_without_en_in_store(self):
+        self.assertNotIn("window_error_pct", measure.store(held_waves([10e-6])))
+
+
 class FilesTest(unittest.TestCase):
     def write(self, folder, name, waves):
         names = ["time"] + [key for key in waves if key != "time"]

@@ -156,7 +156,23 @@ def store(waves):
     if "switch_gate" in waves and "mrep_gate" in waves:
         switch = first_edge(time, waves["switch_gate"], falls[0] - 2e-9)
         figures["gate_order_ns"] = (first_edge(time, waves["mrep_gate"], falls[0] - 2e-9) - switch) * 1e9
+    if "vhold" in waves and "switch_gate" in waves:
+        figures["close_step_mv"] = close_step(waves, falls[0]) * 1e3
+    opened = [edge for edge in edges(time, waves["str"]) if edge < falls[0]]
+    inside = [fall for rise, fall in pulses(time, waves["en"]) if opened and opened[-1] < rise and fall < falls[0]]
+    if inside:
+        figures["window_error_pct"] = max(deviation_pct(sample(time, waves["i_tail"], end), reference) for end in inside)
     return figures
+
+
+def close_step(waves, fall, before=1e-9, after=10e-9):
+    """VHOLD's change across the closing of the sample switches, the last fall of their gate before STR falls."""
+    time = waves["time"]
+    closings = [edge for edge in edges(time, waves["switch_gate"], rising=False) if edge < fall]
+    if not closings:
+        raise WaveformError("the sample switches never close before STR falls")
+    closing = closings[-1]
+    return sample(time, waves["vhold"], closing + after) - sample(time, waves["vhold"], closing - before)
 
 
 def droop(waves):
