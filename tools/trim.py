@@ -8,6 +8,10 @@ import sys
 
 CODES = range(16)
 TARGET_UA = 10.0
+TOLERANCE_PCT = 5.0
+
+# readings outside this range are not a reference current in microamps (a sheet in amps or nanoamps, an open or a short)
+PLAUSIBLE_UA = (2.0, 50.0)
 
 
 class ReadingError(Exception):
@@ -40,12 +44,25 @@ def read(stream, name="readings"):
         readings[code] = current
     if missing := [code for code in CODES if code not in readings]:
         raise ReadingError(f"{name}: no reading for code {', '.join(map(str, missing))}")
+    low, high = PLAUSIBLE_UA
+    if outside := [code for code in CODES if not low <= readings[code] <= high]:
+        raise ReadingError(f"{name}: code {outside[0]} reads {readings[outside[0]]:g} uA, outside the {low:g} to {high:g} uA "
+                           "of a working reference")
+    if falling := [code for code in CODES[1:] if readings[code] <= readings[code - 1]]:
+        raise ReadingError(f"{name}: code {falling[0]} reads {readings[falling[0]]:g} uA, not above code {falling[0] - 1} "
+                           f"at {readings[falling[0] - 1]:g} uA; the current must rise with the code")
     return readings
 
 
-def choose(readings, target=TARGET_UA):
-    """The code nearest the target, as a share of it; of two equally near, the lower code."""
-    return min(CODES, key=lambda code: (abs(readings[code] / target - 1), code))
+def choose(readings, target=TARGET_UA, tolerance_pct=TOLERANCE_PCT):
+    """The code nearest the target, as a share of it, and of two equally near the lower; a die that trim cannot bring within
+    the tolerance is refused."""
+    code = min(CODES, key=lambda code: (abs(readings[code] / target - 1), code))
+    error = 100 * (readings[code] / target - 1)
+    if abs(error) > tolerance_pct:
+        raise ReadingError(f"the nearest code {code} reads {readings[code]:g} uA, {error:+.2f}% from {target:g} uA, "
+                           f"beyond the {tolerance_pct:g}% that trim must reach")
+    return code
 
 
 def main(argv):
@@ -59,10 +76,10 @@ def main(argv):
         else:
             with open(args.readings) as stream:
                 readings = read(stream, args.readings)
+        code = choose(readings, args.target)
     except (OSError, ReadingError) as error:
         print(f"trim: {error}; no code chosen", file=sys.stderr)
         return 2
-    code = choose(readings, args.target)
     error = 100 * (readings[code] / args.target - 1)
     print(f"trim code {code} ({code:04b}): {readings[code]:.4g} uA, {error:+.2f}% from {args.target:g} uA")
     return 0
