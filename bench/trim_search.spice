@@ -43,10 +43,13 @@ if current_high eq 0
 end
 if 10u - current_low le current_high - 10u
   let wanted = code_low
+  let trimmed = current_low * 1e6
 else
   let wanted = code_high
+  let trimmed = current_high * 1e6
 end
 echo "trim_code = $&wanted"
+echo "trimmed_ua = $&trimmed"
 
 alterparam search = 0
 alterparam trim_code = $&wanted
