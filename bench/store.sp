@@ -1,5 +1,6 @@
 store testbench: one wake window, the store, and the first EN after it
 * gmin = 1e-15 comes from the configuration's spice options
+* MREP's current is read as the mirror's replica branch, which it carries in the store
 * the first store runs from every held node at 0 V and at VDD, then a refresh starts from the values that the first one held
 
 .include core.spice
@@ -32,12 +33,12 @@ foreach start 0 1 2
     alterparam held_start = $start
   end
   reset
-  save v(en) v(str) i(vtail) @m.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id] v(xcore.xhold.tail_drain) v(xload1.drain) v(xcore.xhold.sample_bar) v(xcore.xhold.replica_gate) v(xcore.vhold) v(vcasc) v(xcore.vbn)
+  save v(en) v(str) i(vtail) @m.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id] v(xcore.xhold.tail_drain) v(xload1.drain) v(xcore.xhold.sample_bar) v(xcore.xhold.replica_gate) v(xcore.vhold) v(vcasc) v(xcore.vbn)
   tran 1n 3.5u 0 2n
   let en = v(en)
   let str = v(str)
   let i_tail = i(vtail)
-  let i_mrep = @m.xcore.xhold.xreplica1.msky130_fd_pr__nfet_01v8[id]
+  let i_mrep = @m.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id]
   let mrep_drain = v(xcore.xhold.tail_drain)
   let tail_drain = v(xload1.drain)
   let switch_gate = v(xcore.xhold.sample_bar)

@@ -14,7 +14,7 @@ import sys
 
 # nets that move between the switches' opening and the end of hold
 MOVING = ["STR", "str_bar", "strobe", "delay1", "delay2", "delay3", "delayed",
-          "sample", "sample_bar", "sample_stack", "loop", "loop_bar", "loop_stack",
+          "sample", "sample_bar", "sample_stack", "loop", "loop_bar", "loop_stack", "preset_bar", "preset_stack",
           "replica_gate", "VREP"]
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
