@@ -4,7 +4,8 @@ cycle testbench: the whole macro with its sequencer, from reset through two stor
 * the reference-set current is the mirror's replica branch, which MREP carries in the store
 * at the default reltol the kit's flip-flops sometimes settle into the wrong state at a clock edge
 
-.option reltol=1e-4
+* KLU and a 20 ns largest step save time; a looser trtol lost the counter's state
+.option reltol=1e-4 klu
 
 .include ../ip/pomba.spice
 .include ../ip/pomba_core.spice
@@ -34,7 +35,7 @@ cready ready 0 20f
 save v(en) v(xdut.str) i(vtail) i(vdd) @m.xdut.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id] v(ready)
 set wr_singlescale
 set wr_vecnames
-tran 1n 67.6u 0 5n
+tran 1n 67.6u 0 20n
 let en = v(en)
 let str = v(xdut.str)
 let i_tail = i(vtail)

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut of POMBA was built, its cause and its fix. Figures come from the schematic.
+Each note records a failure met while POMBA was built, its cause and its fix. Figures come from the schematic unless a note names the extracted layout.
 
 Reference and mirror
 --------------------
@@ -65,3 +65,74 @@ Flip-flops resolved wrongly at the default tolerance
 
 First store still slewing in the wake window
    The wake testbench first judged an EN inside the store window that follows power-up, when VHOLD was still slewing from 0 V, and read 19 to 21 ns. The testbench now sets the held nodes with a first store and judges a second wake window, as in a running macro.
+
+Store order and trim
+--------------------
+
+VREP preset with the first-cut delay
+   A switch that held VREP on VBUF from STR's rise until the tail switch closed still let VHOLD rise 6.6 mV at the closing at ss_cold, and the first EN inside the store window read 2.7% high. The switches closed 7 to 10 ns after STR rose, when the replica's eight-segment channel carried almost none of the mirror's current, so the surplus still flowed onto C_TAIL. The delay stages are L = 4, which closes the switches 21 to 39 ns after STR rises, and the closing step is under 0.55 mV.
+
+EN inside the store window
+   With the closing step removed, ENs inside the store window still read up to 2.0% high without mismatch and 3.1% with it, and the whole-macro figure was 2.18% at ss_cold with the first-cut buffer. At EN's rise the line pulls VBUF, and with it MREP's gate, down by about 110 mV for a few nanoseconds, and the store loop integrates MREP's lost current onto C_TAIL. A smaller dip at EN's rise is the fix, because a filter on MREP's gate moves the same charge and costs the store loop phase margin, and the redesigned buffer and reservoir reduce the dip.
+
+Larger nfet pair slowed start-up
+   Enlarging the reference's nfet diode and wide devices to 6/8 together with the pfet mirror brought the estimated mismatch to 2.75%, but the reference then settled within 1% only after about 1.0 us at ss_cold, 0 C. Only the pfet mirror pair and its ITEST and replica copies are enlarged (80/4), which gives 2.96% sigma at tt and 0.93 us.
+
+Diode alone at 6/8
+   A 6/8 diode with the 3/4 wide devices lowered the current at the middle code by 30% and settled more slowly still. The diode and the wide devices keep one geometry.
+
+Weaker start-up kick
+   A kick device of L = 3 removed the start-up overshoot, but the core then approached its current from below just as slowly, within 1% about 0.9 us after EN_BIAS at ss_cold, 0 C. The kick stays at L = 1.
+
+Trim range against mismatch
+   The series segments change the resistance by the same amount at every code, so current steps grow from 3.1% at the low codes to 5.4% at the high ones, and sixteen codes span 1.84 (ss) to 1.96 (ff), of which the process corners alone take 1.69 at 27 C. After recentring, a die may be 4.2% (ff) or 3.8% (ss) from nominal before it chooses an end code, 1.2 to 1.6 sigma of the 2.6 to 3.2% mismatch, so 3 of the 30 ss_cold samples choose code 15 and 1 of the 30 ff_hot samples code 0. Every sample still trims within 2.5% of 10 uA. A margin of one code at 3 sigma at both ends needs current steps equal in percent, which a different trim network would give, or a mismatch near 1.5%.
+
+Buffer redesign
+---------------
+
+The first-cut buffer missed the supply-step row, and its wake-up left no room for the drawn wiring. The buffer now cascodes the diode side of a standard-threshold input pair, runs at 67 to 84 uA while enabled, and the gating block's reservoir is 1.1 pF. The notes below record the attempts on the way.
+
+First cascoded buffer slowed the wake-up
+   The first cascoded buffer (100 um cascode with its gate on VHOLD, 18/1 mirror, 50 uA) woke in 15.7 ns at ss_cold, 0 C against 14.5 ns before. Between EN pulses VBUF drifted to 1.57 V through the mirror's leakage, so each wake-up began with a reversed step, and the 0.27 pF reservoir left VTAIL near 0.82 V. A small idle current keeps VBUF on VHOLD, and the mirror is narrower, the tail larger and the reservoir larger.
+
+Cascode gate on the held node coupled supply steps
+   With the 100 um cascode's gate on VHOLD the supply step read 0.62% at ss_cold, 0 C, and 0.685% at ss_cold, 70 C in a later version. The cascode's overlap to the mirror node, which follows VDD, moved VHOLD by 0.64 mV per 100 mV step, as much as the follower's own offset. The cascode is 60 um wide, and the step reads 0.59% at worst.
+
+Cascode gate on the feedback input cost phase margin
+   With the cascode's gate on VFEEDBACK the step fell to 0.43% and the wake-up to 11.2 ns, but the follower's phase margin at the light load fell to 40 degrees at every corner, because the gate put a second path from the output into the diode side. The gate went back to VHOLD, and the light-load margin is 75 degrees or more.
+
+Cascode gate behind a resistor recovered too slowly
+   A 30 kohm resistor from VFEEDBACK to the cascode's gate restored 83 degrees, but every wake-up pulled the gate down through the cascode's gate-source capacitance, and its 10 ns time constant held the diode side off, so the wake-up took 14 to 18 ns. The gate is on VHOLD with a narrower cascode instead.
+
+Share switch stopped short at ss
+   With a larger reservoir but the nfet_01v8_lvt share switch alone, the wake-up at ss_cold, 0 C stayed near 13.7 ns, because the switch stops conducting about 0.7 V below its 1.62 V gate, with VTAIL near 0.92 V. A pfet_01v8 beside it completes the share, and the 1.1 pF reservoir also covers the gate charge that the load tails' long channels draw after the share.
+
+Supply current near its limit
+   The faster buffer and the larger reservoir raised the average supply current at tt to 9.92 uA against 10 uA, 0.41 uA of it from the idle device at L 4. The idle device is L 12, about 0.15 uA, which left the wake-up times unchanged in the buffer's own runs.
+
+Drawing the hold cell and buffer
+--------------------------------
+
+Stale cell view under the drawing script
+   The drawing script loaded the hold.mag left by its previous run and painted the new geometry over the old, so Magic reported metal4 spacing errors in C_TAIL. The script deletes the old cell view before it draws.
+
+Port label beside its track
+   The VDD label was placed left of the first tap tie, where the VDD track did not reach, so it attached to no metal and LVS found the first pfet group's well as a net of its own. Each supply label sits on its track.
+
+Metal3 along a MIM plate edge
+   The VSS track ran along C_BIAS's bottom-plate edge and broke capm.11 (1.34 um from capm to other metal3). Bottom plates are met head-on, and C_CASC and C_BIAS are mirrored so that their bottom-plate contacts face away from the held-line connections.
+
+Track ends narrower than via pads
+   Metal3 tracks 0.34 um wide ended in via2 pads 0.38 um wide, which left notches under the metal3 spacing rule. The tracks are as wide as the pads.
+
+MIM array drawn with separate plates
+   The kit's generator draws a 2 x 2 cap_mim_m3_1 array as four separate bottom plates and two unjoined top-plate columns. C_TAIL's plates are joined by metal4 bars along its outer edges, clear of the held node's connection.
+
+MREP probe lost in extraction
+   With the extracted hold cell, the store testbench stopped with "no such vector i_mrep", because it read MREP's current from device xreplica1 and extraction renumbers devices. In the store that current is the mirror's replica output, which stays a schematic device, so the store, cycle and power-up testbenches read the mirror's replica cascode instead.
+
+Whole-macro run
+---------------
+
+Counter lost under a looser truncation-error bound
+   To bring the cycle run under 15 minutes a corner, it was tried with trtol = 20, KLU and a largest step of 20 ns, which halved its time steps. At tt and ss_cold the sequencer then stored only once in 67 us (tools/measure.py refused both runs), because the kit's flip-flops again resolved wrongly at clock edges. The cycle and power-up runs are back at reltol = 1e-4, the default trtol and a 5 ns largest step, and take about 28 CPU minutes a corner.
