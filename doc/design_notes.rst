@@ -107,8 +107,8 @@ Cascode gate behind a resistor recovered too slowly
 Share switch stopped short at ss
    With a larger reservoir but the nfet_01v8_lvt share switch alone, the wake-up at ss_cold, 0 C stayed near 13.7 ns, because the switch stops conducting about 0.7 V below its 1.62 V gate, with VTAIL near 0.92 V. A pfet_01v8 beside it completes the share, and the 1.1 pF reservoir also covers the gate charge that the load tails' long channels draw after the share.
 
-Supply current near its limit
-   The faster buffer and the larger reservoir raised the average supply current at tt to 9.92 uA against 10 uA, 0.41 uA of it from the idle device at L 4. The idle device is L 12, about 0.15 uA, which left the wake-up times unchanged in the buffer's own runs.
+Idle current too small to close the loop
+   The faster buffer and the larger reservoir raised the average supply current at tt to 9.92 uA against 10 uA, 0.41 uA of it from the idle device at L = 4. At L = 12 (about 0.15 uA) the idle follower no longer held VBUF on VHOLD at ff, 1.98 V, 70 C, the buffer's inner nodes drifted between EN pulses, and their coupling through the input and cascode gates raised VHOLD by 4 mV in a cycle, a droop of 1.34% (0.54% at ss, 1.62 V, 70 C) against 0.14% at L = 4 (schematic, crossed-corner droop runs). The idle device stays at L = 4.
 
 Drawing the hold cell and buffer
 --------------------------------

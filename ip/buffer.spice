@@ -21,6 +21,6 @@ xenable source BUF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=3.92 a
 
 * idle current
 * a fraction of a microamp keeps VBUF on VHOLD between EN pulses, so the next wake-up starts without a reversed step.
-xidle common VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 12 for about 0.15 uA
+xidle common VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, about 0.4 uA, which still closes the loop at ff, 70 C
 
 .ends buffer
