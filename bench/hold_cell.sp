@@ -24,7 +24,7 @@ xmirror vdd 0 en_bias test vbp vrep vcasc_in vbn_in itest bias_mirror
 vtester itest_bias 0 0.9
 ritest itest itest_bias 1k
 xdut vdd 0 str vrep vbuf vhold vcasc_in vcasc vbn_in vbn hold
-xbuffer vdd 0 buf_en vhold vbn vbuf buffer
+xbuffer vdd 0 buf_en vhold vbuf vbn vbuf buffer
 
 * two unit cascode gates of the receiver on VCASC, with their wire
 xcascode_load1 0 vcasc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98

@@ -13,16 +13,18 @@ foreach {name device w l gate left right} {
     bias_lift pfet_01v8 0.42 0.15 loop bias_middle_n VDD
     str_bar_p pfet_01v8 0.84 0.15 STR str_bar VDD
     strobe_p pfet_01v8 0.84 0.15 str_bar strobe VDD
-    delay1_p pfet_01v8 0.84 2 strobe delay1 VDD
-    delay2_p pfet_01v8 0.84 2 delay1 delay2 VDD
-    delay3_p pfet_01v8 0.84 2 delay2 delay3 VDD
-    delay4_p pfet_01v8 0.84 2 delay3 delayed VDD
+    delay1_p pfet_01v8 0.84 4 strobe delay1 VDD
+    delay2_p pfet_01v8 0.84 4 delay1 delay2 VDD
+    delay3_p pfet_01v8 0.84 4 delay2 delay3 VDD
+    delay4_p pfet_01v8 0.84 4 delay3 delayed VDD
     sample_bar_pa pfet_01v8 0.84 0.15 strobe sample_bar VDD
     sample_bar_pb pfet_01v8 0.84 0.15 delayed sample_bar VDD
     sample_p pfet_01v8 0.84 0.15 sample_bar sample VDD
     loop_bar_pa pfet_01v8 1.68 0.15 strobe loop_stack VDD
     loop_bar_pb pfet_01v8 1.68 0.15 delayed loop_bar loop_stack
     loop_p pfet_01v8 0.84 0.15 loop_bar loop VDD
+    preset_bar_pa pfet_01v8 0.84 0.15 strobe preset_bar VDD
+    preset_bar_pb pfet_01v8 0.84 0.15 sample_bar preset_bar VDD
 } {
     set x [mos $name $device $w $l [expr {$x + $gap}] $gate $left $right]
 }
@@ -37,16 +39,18 @@ foreach {name device w l gate left right} {
     bias_drop nfet_01v8 0.42 0.15 loop_bar bias_middle_p VSS
     str_bar_n nfet_01v8 0.42 0.15 STR str_bar VSS
     strobe_n nfet_01v8 0.42 0.15 str_bar strobe VSS
-    delay1_n nfet_01v8 0.42 2 strobe delay1 VSS
-    delay2_n nfet_01v8 0.42 2 delay1 delay2 VSS
-    delay3_n nfet_01v8 0.42 2 delay2 delay3 VSS
-    delay4_n nfet_01v8 0.42 2 delay3 delayed VSS
+    delay1_n nfet_01v8 0.42 4 strobe delay1 VSS
+    delay2_n nfet_01v8 0.42 4 delay1 delay2 VSS
+    delay3_n nfet_01v8 0.42 4 delay2 delay3 VSS
+    delay4_n nfet_01v8 0.42 4 delay3 delayed VSS
     sample_bar_na nfet_01v8 0.84 0.15 strobe sample_bar sample_stack
     sample_bar_nb nfet_01v8 0.84 0.15 delayed sample_stack VSS
     sample_n nfet_01v8 0.42 0.15 sample_bar sample VSS
     loop_bar_na nfet_01v8 0.42 0.15 strobe loop_bar VSS
     loop_bar_nb nfet_01v8 0.42 0.15 delayed loop_bar VSS
     loop_n nfet_01v8 0.42 0.15 loop_bar loop VSS
+    preset_bar_na nfet_01v8 0.84 0.15 strobe preset_bar preset_stack
+    preset_bar_nb nfet_01v8 0.84 0.15 sample_bar preset_stack VSS
     gate_off nfet_01v8 1 0.15 loop_bar replica_gate VSS
     gate_n nfet_01v8 2 0.15 loop replica_gate VBUF
     clamp nfet_01v8 1 0.15 loop_bar VREP VSS
@@ -58,9 +62,10 @@ set segment {replica_gate 1.25 4.2}
 set x [chain n [expr {$x + $gap}] [list tail_drain {*}[lrepeat 7 $segment -] $segment VSS] 1]
 taps p [expr {$group - 1.0}] $x $tap_level VSS
 
-# pfet group: replica gate drive, tail switch and its dummy
+# pfet group: replica drain preset, replica gate drive, tail switch and its dummy
 set group [set x [expr {$x + 2.0}]]
-set x [mos gate_p pfet_01v8_lvt 4 0.35 $x loop_bar replica_gate VBUF]
+set x [mos preset pfet_01v8_lvt 2 0.35 $x preset_bar VREP VBUF]
+set x [mos gate_p pfet_01v8_lvt 4 0.35 [expr {$x + $gap}] loop_bar replica_gate VBUF]
 set x [chain plvt [expr {$x + $gap}] {VREP {sample_bar 0.35 0.84} VHOLD {sample 0.35 0.42} VHOLD}]
 taps n [expr {$group - 1.0}] $x $tap_level VDD
 well [expr {$group - 1.0}] $x
@@ -69,7 +74,7 @@ set row_end $x
 # channel
 set order {
     STR str_bar strobe delay1 delay2 delay3 delayed sample_stack loop_stack
-    sample_bar loop_bar sample loop VCASC_IN replica_gate VBUF tail_drain VREP
+    sample_bar preset_bar preset_stack loop_bar sample loop VCASC_IN replica_gate VBUF tail_drain VREP
     cascode_middle bias_middle_p bias_middle_n VBN_IN VCASC VBN VDD VSS
 }
 set tracks [route $order 1.5 0.7 [list VSS [list -7.5 [expr {$row_end + 5.0}]] VBN -2.5 VCASC -1.2]]
