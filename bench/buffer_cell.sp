@@ -39,7 +39,7 @@ rcm cm_source vcm 10k
 * enables from kit inverters on the stepped supply
 xhigh 0 0 0 vdd vdd high sky130_fd_sc_hd__inv_2
 
-xdut vdd 0 high vhold vbn vbuf buffer
+xdut vdd 0 high vhold vbuf vbn vbuf buffer
 xgating vdd 0 high vbuf vtail gating
 xload1 vdd 0 vtail vcasc vcm 0 receiver_load
 xload2 vdd 0 vtail vcasc vcm 0 receiver_load
