@@ -72,10 +72,12 @@ well [expr {$group - 1.0}] $x
 set row_end $x
 
 # channel
+# the inner delay nets drive only L 4 gates, whose contacts sit far from any diffusion
+# column, so their tracks go low, between quiet nets, to keep the stage delay short
 set order {
-    STR str_bar strobe delay1 delay2 delay3 delayed sample_stack loop_stack
+    STR str_bar strobe delayed sample_stack loop_stack
     sample_bar preset_bar preset_stack loop_bar sample loop VCASC_IN replica_gate VBUF tail_drain VREP
-    cascode_middle bias_middle_p bias_middle_n VBN_IN VCASC VBN VDD VSS
+    cascode_middle delay1 bias_middle_p delay2 bias_middle_n delay3 VBN_IN VCASC VBN VDD VSS
 }
 set tracks [route $order 1.5 0.7 [list VSS [list -7.5 [expr {$row_end + 5.0}]] VBN -2.5 VCASC -1.2]]
 
