@@ -41,7 +41,7 @@ set enable {BUF_EN 0.15 13.5}
 set x [chain n [expr {$x + $gap}] [list common $tail source $enable VSS $enable source $tail common]]
 
 # idle device
-set x [chain n [expr {$x + $gap}] {common {VBN 12 0.42} VSS}]
+set x [chain n [expr {$x + $gap}] {common {VBN 4 0.42} VSS}]
 taps p [expr {$group - 1.0}] $x $tap_level VSS
 
 # channel, with BUF_EN kept far from the held input
