@@ -87,7 +87,7 @@ clight_vbuf light_vbuf VSS 20f
 clight_vtail light_vtail VSS 50f
 
 .control
-save v(store_vhold) v(store_vrep) v(store_vbuf) v(store_vcasc) v(store_vbn) v(store_vhold_buffer) i(vprobe_store) v(rated_vbuf) v(rated_minus) i(vprobe_rated) v(light_vbuf) v(light_minus) i(vprobe_light)
+save v(store_vhold) v(store_vrep) v(store_vbuf) v(store_vcasc) v(store_vbn) v(store_vhold_buffer) i(vprobe_store) v(rated_vbuf) v(rated_minus) i(vprobe_rated) v(light_vbuf) v(light_minus) i(vprobe_light) v(xstore_buffer.mirror) v(xstore_buffer.inner) v(xstore_buffer.common) v(xstore_buffer.source) v(xstore_hold.tail_drain) v(xstore_hold.replica_gate)
 
 * voltage injection
 ac dec 40 1k 10g
@@ -138,9 +138,10 @@ echo "phase_margin_deg = $&pm_follower_light_deg"
 echo "phase_margin_deg = $&pm_store_deg"
 
 * operating points in the store
+* the drawn hold cell and buffer are extracted, which renumbers their devices, so they are read by their nets
 op
 echo "operating point in the store: device, id (uA), vgs, vds, vdsat (V)"
-foreach device xstore_buffer.xinput_plus.msky130_fd_pr__nfet_01v8 xstore_buffer.xinput_minus.msky130_fd_pr__nfet_01v8 xstore_buffer.xcascode.msky130_fd_pr__nfet_01v8_lvt xstore_buffer.xmirror_diode.msky130_fd_pr__pfet_01v8_lvt xstore_buffer.xmirror_output.msky130_fd_pr__pfet_01v8_lvt xstore_buffer.xtail.msky130_fd_pr__nfet_01v8 xstore_buffer.xenable.msky130_fd_pr__nfet_01v8 xstore_hold.xcascode.msky130_fd_pr__nfet_01v8_lvt xstore_hold.xreplica1.msky130_fd_pr__nfet_01v8 xstore_hold.xreplica8.msky130_fd_pr__nfet_01v8 xstore_mirror.xreplica_mirror.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_cascode.msky130_fd_pr__nfet_01v8_lvt xstore_mirror.xline_tail1.msky130_fd_pr__nfet_01v8 xstore_mirror.xbias_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xbias_diode.msky130_fd_pr__nfet_01v8
+foreach device xstore_mirror.xreplica_mirror.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xline_cascode.msky130_fd_pr__nfet_01v8_lvt xstore_mirror.xline_tail1.msky130_fd_pr__nfet_01v8 xstore_mirror.xbias_feed.msky130_fd_pr__pfet_01v8_lvt xstore_mirror.xbias_diode.msky130_fd_pr__nfet_01v8
   let op_id = 1e6*@m.{$device}[id]
   let op_vgs = @m.{$device}[vgs]
   let op_vds = @m.{$device}[vds]
@@ -153,6 +154,14 @@ let op_vbuf = v(store_vbuf)
 let op_vcasc = v(store_vcasc)
 let op_vbn = v(store_vbn)
 echo "held nodes in the store: vhold $&op_vhold, vrep $&op_vrep, vbuf $&op_vbuf, vcasc $&op_vcasc, vbn $&op_vbn"
+let op_mirror = v(xstore_buffer.mirror)
+let op_inner = v(xstore_buffer.inner)
+let op_common = v(xstore_buffer.common)
+let op_source = v(xstore_buffer.source)
+let op_tail_drain = v(xstore_hold.tail_drain)
+let op_replica_gate = v(xstore_hold.replica_gate)
+echo "buffer nodes in the store: mirror $&op_mirror, inner $&op_inner, common $&op_common, source $&op_source"
+echo "replica nodes in the store: tail_drain $&op_tail_drain, replica_gate $&op_replica_gate"
 .endc
 
 .end
