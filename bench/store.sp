@@ -6,13 +6,13 @@ store testbench: one wake window, the store, and the first EN after it
 .include core.spice
 .include trim_search.spice
 
-.param held_start=0 held_tail=0 held_cascode=0 held_bias=0
+.param held_start=0 held_tail=0 held_cascode=0 held_bias=0 first=1
 vdd vdd 0 {vsup}
 
-* count 123 starts at 200 ns, one period is 500 ns
+* count 123 starts at 200 ns, one period is 500 ns; the first store after reset starts a period early
 ven_bias en_bias_n 0 pwl(0 {vsup} 200n {vsup} 201n 0 2950n 0 2951n {vsup})
-vstore store_n 0 pwl(0 {vsup} 1450n {vsup} 1451n 0 2950n 0 2951n {vsup})
-vstr str_n 0 pwl(0 {vsup} 1700n {vsup} 1701n 0 2700n 0 2701n {vsup})
+vstore store_n 0 pwl(0 {vsup} {1450n - first*500n} {vsup} {1451n - first*500n} 0 2950n 0 2951n {vsup})
+vstr str_n 0 pwl(0 {vsup} {1700n - first*500n} {vsup} {1701n - first*500n} 0 2700n 0 2701n {vsup})
 ven en_n 0 pulse({vsup} 0 300n 1n 1n 24n 500n)
 
 .ic v(xcore.vhold)={held_start*vdd + held_tail}
@@ -25,6 +25,7 @@ set wr_vecnames
 * pass 2 is the refresh
 foreach start 0 1 2
   if $start eq 2
+    alterparam first = 0
     alterparam held_start = 0
     alterparam held_tail = $tail_held
     alterparam held_cascode = $cascode_held

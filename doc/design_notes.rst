@@ -87,6 +87,9 @@ Weaker start-up kick
 Trim range against mismatch
    The series segments change the resistance by the same amount at every code, so current steps grow from 3.1% at the low codes to 5.4% at the high ones, and sixteen codes span 1.84 (ss) to 1.96 (ff), of which the process corners alone take 1.69 at 27 C. After recentring, a die may be 4.2% (ff) or 3.8% (ss) from nominal before it chooses an end code, 1.2 to 1.6 sigma of the 2.6 to 3.2% mismatch, so 3 of the 30 ss_cold samples choose code 15 and 1 of the 30 ff_hot samples code 0. Every sample still trims within 2.5% of 10 uA. A margin of one code at 3 sigma at both ends needs current steps equal in percent, which a different trim network would give, or a mismatch near 1.5%.
 
+First store from 0 V at ss, 0 C
+   With the redesigned buffer, the longer delay and the extracted hold cell, the first store with every held node at 0 V read 4.71% at ss_cold, 0 C (store testbench), and the first EN after power-up 4.13% (power-up testbench), against 1.5%. At 0 C the trimmed mirror gives 9.06 uA, which slews C_TAIL and its 0.6 pF of extracted wiring at 2 V/us, and the store loop then settles with a time constant near 110 ns, so 1 us of STR leaves about 10 mV. The buffer has no bias until VBN is sampled, so VBUF, raised to 1 V by the precharge of the EN before, keeps MREP on and holds C_TAIL back for another 150 ns. Sampling VBN at STR's rise instead of after the delay gave 3.07%. The sequencer now starts the first store after reset or TEST one period early, so that store lasts three periods, and later refreshes keep two.
+
 Buffer redesign
 ---------------
 

@@ -19,6 +19,7 @@ module sequencer (
   logic [6:0] count;
   logic       awake;
   logic       store_enable;
+  logic       first;
 
   // test mode restarts the sequence like a reset, because the held voltages are stale by then
   assign clear_n = RST_N & ~TEST;
@@ -35,23 +36,27 @@ module sequencer (
     else armed_late <= armed;
 
   // period counter and rising-edge events
+  // The first store after reset or TEST starts one period early, because the held nodes may start
+  // anywhere from 0 V to VDD and two periods do not slew C_TAIL from 0 V and settle at ss, 0 C.
   always_ff @(posedge CLK or negedge armed_late)
     if (!armed_late) begin
       count <= WAKE;
       awake <= 1'b1;
       STR   <= 1'b0;
       READY <= 1'b0;
+      first <= 1'b1;
     end else begin
       count <= count + 7'd1;
       awake <= count >= WAKE - 7'd1 && count != LAST;
-      STR   <= count == STORE - 7'd1 || count == STORE;
+      STR   <= count == STORE - 7'd1 || count == STORE || (first && count == STORE - 7'd2);
       READY <= READY || (STR && count == LAST);
+      first <= first && count != LAST;
     end
 
   // half-period events
   always_ff @(negedge CLK or negedge armed)
     if (!armed) store_enable <= 1'b0;
-    else store_enable <= count >= STORE - 7'd1;
+    else store_enable <= count >= STORE - 7'd1 || (first && count == STORE - 7'd2);
 
   // each output is one gate of register outputs
   assign EN_BIAS = awake | store_enable;
