@@ -281,6 +281,13 @@ class CycleTest(unittest.TestCase):
         self.assertAlmostEqual(figures["idd_avg_ua"], 6.0, delta=0.01)
         self.assertAlmostEqual(figures["tail_error_pct"], 2.0, places=6)
 
+    def test_tail_low_and_high(self):
+        # the worst EN counts whichever way the current moved
+        for tail, worst in ((9.8e-6, 2.0), (10.05e-6, 0.5)):
+            waves = held_waves([10.1e-6] * 60 + [tail] + [10.1e-6] * 71, store_again=64e-6)
+            waves["i_vdd"] = numpy.full_like(waves["time"], -5e-6)
+            self.assertAlmostEqual(measure.cycle(waves)["tail_error_pct"], max(worst, 1.0), places=6)
+
     def test_one_store_fails(self):
         waves = held_waves([10e-6] * 132)
         waves["i_vdd"] = numpy.full_like(waves["time"], -5e-6)
