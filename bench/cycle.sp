@@ -4,8 +4,7 @@ cycle testbench: the whole macro with its sequencer, from reset through two stor
 * the reference-set current is the mirror's replica branch, which MREP carries in the store
 * at the default reltol the kit's flip-flops sometimes settle into the wrong state at a clock edge
 
-* KLU and a 20 ns largest step save time; a looser trtol lost the counter's state
-.option reltol=1e-4 klu
+.option reltol=1e-4
 
 .include ../ip/pomba.spice
 .include ../ip/pomba_core.spice
@@ -35,7 +34,7 @@ cready ready 0 20f
 save v(en) v(xdut.str) i(vtail) i(vdd) @m.xdut.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id] v(ready)
 set wr_singlescale
 set wr_vecnames
-tran 1n 67.6u 0 20n
+tran 1n 67.6u 0 5n
 let en = v(en)
 let str = v(xdut.str)
 let i_tail = i(vtail)

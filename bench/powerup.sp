@@ -3,8 +3,7 @@ power-up testbench: VDD ramps from 0, RST_N is released 1 us after the ramp, the
 * the input drivers share the ramping supply, as the baseband's own logic does
 * the trim search runs first with the supply already up; only the judged run ramps it
 
-* KLU and a 20 ns largest step save time; a looser trtol lost the counter's state
-.option reltol=1e-4 klu
+.option reltol=1e-4
 
 .include ../ip/pomba.spice
 .include ../ip/pomba_core.spice
@@ -33,7 +32,7 @@ cready ready 0 20f
 
 .control
 save v(vdd) v(rst_n) v(en) v(xdut.str) v(ready) i(vtail) @m.xdut.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n 10u 0 20n
+tran 1n 10u 0 5n
 
 * reference-set current: the mirror's replica branch, 1 ns before the switches open
 let half = v(vdd)[length(v(vdd)) - 1] / 2

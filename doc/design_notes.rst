@@ -137,5 +137,8 @@ MREP probe lost in extraction
 Whole-macro run
 ---------------
 
-Counter lost under a looser truncation-error bound
-   To bring the cycle run under 15 minutes a corner, it was tried with trtol = 20, KLU and a largest step of 20 ns, which halved its time steps. At tt and ss_cold the sequencer then stored only once in 67 us (tools/measure.py refused both runs), because the kit's flip-flops again resolved wrongly at clock edges. The cycle and power-up runs are back at reltol = 1e-4, the default trtol and a 5 ns largest step, and take about 28 CPU minutes a corner.
+READY on the same edge as STR's fall
+   READY was set by the rising edge on which STR falls, so the power-up testbench found it rising only 6 ps after STR's fall at tt, and the order of the two depended on the flip-flops' delays. READY is now set on the falling edge that follows, half a period after the store ends.
+
+Counter lost under looser time steps
+   To bring the cycle run under 15 minutes a corner, it was tried with trtol = 20, KLU and a largest step of 20 ns, which halved its time steps. At tt and ss_cold the sequencer then stored only once in 67 us (tools/measure.py refused both runs), because the kit's flip-flops again resolved wrongly at clock edges. KLU with a 20 ns largest step and the default trtol kept the count in a separate run, but in the full sign-off run at tt the counter lost one period, and the second store came 500 ns late, after the run's end. The cycle and power-up runs are back at reltol = 1e-4, the default trtol and a 5 ns largest step, and take about 26 CPU minutes a corner.

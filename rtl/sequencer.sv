@@ -43,20 +43,24 @@ module sequencer (
       count <= WAKE;
       awake <= 1'b1;
       STR   <= 1'b0;
-      READY <= 1'b0;
       first <= 1'b1;
     end else begin
       count <= count + 7'd1;
       awake <= count >= WAKE - 7'd1 && count != LAST;
       STR   <= count == STORE - 7'd1 || count == STORE || (first && count == STORE - 7'd2);
-      READY <= READY || (STR && count == LAST);
       first <= first && count != LAST;
     end
 
   // half-period events
+  // READY follows the first store's end by half a period, so it can never lead STR's fall
   always_ff @(negedge CLK or negedge armed)
-    if (!armed) store_enable <= 1'b0;
-    else store_enable <= count >= STORE - 7'd1 || (first && count == STORE - 7'd2);
+    if (!armed) begin
+      store_enable <= 1'b0;
+      READY        <= 1'b0;
+    end else begin
+      store_enable <= count >= STORE - 7'd1 || (first && count == STORE - 7'd2);
+      READY        <= READY || !first;
+    end
 
   // each output is one gate of register outputs
   assign EN_BIAS = awake | store_enable;
