@@ -161,8 +161,8 @@ The first transistor-level cut was simulated at the three corners on the schemat
    * - C6
      - With RST_N released while VDD still ramped, the first store was made at 1.4 V and held a current 4.4% off for a whole cycle.
      - moderate
-     - RST_N must stay low until VDD has been in range for 1 us, and the datasheet states it.
-     - powerup_store and powerup_ready at every corner.
+     - RST_N must stay low until VDD has been in range for 1 us. The first store after reset or TEST lasts three periods, so that C_TAIL slews from 0 V and settles at ss, 0 C, and READY rises half a period after it ends.
+     - powerup_store and powerup_ready at every corner; the store testbench's first stores from 0 V and from VDD.
    * - C7
      - CI took 18 minutes on an idle machine and 36 on a loaded one, mostly the three cycle runs, before any layout check or fault.
      - minor
