@@ -1,45 +1,58 @@
 # POMBA
 
-POMBA is a duty-cycled bias generator, a hard macro in SKY130 for the pulse-radio receiver of a body-area-network patch. A trimmed 10 uA constant-gm reference wakes for 5 of every 128 pulse periods, the receiver's tail bias is stored on ground-referred MIM capacitors with the buffer's offset inside the store loop, and a duty-cycled buffer drives the gated tail line at each EN. Its headline figure is a held tail current that drifts less than 2% between refreshes.
+POMBA is a duty-cycled bias generator, a hard macro in SKY130 for the pulse-radio receiver of a body-area-network patch. A trimmed 10 uA constant-gm reference wakes for 5 of every 128 pulse periods. During the last two of them a cascoded replica of the receiver's tail device carries the mirrored reference current and is diode-connected through the buffer, so the MIM capacitor at the buffer's input stores the replica's gate voltage less the buffer's offset. Through the 123 hold periods that follow, the buffer wakes at each EN and drives the gated tail line, and a second capacitor holds the cascode gate line directly. Every held node is referred to VSS. The held tail current drifts less than 2% between refreshes.
 
 ```
  TRIM[3:0]    EN_BIAS         EN_BIAS, TEST               STR            BUF_EN          EN
      |           |                  |                      |                |             |
- +-----------+ vbp +-------------+ vrep     +------------------+  vhold  +--------+ vbuf +----------+
- | reference |---->| bias_mirror |--------->| hold             |-------->| buffer |----->| gating   |--> VTAIL
- | beta mult.|     | cascode     | vcasc_in | replica + casc., |   vbn   | 5T OTA |   |  | switches,|
- | trim, s-u |     | mirror      |--------->| sample switches, |-------->|        |   |  | precharge|
- +-----------+     |             | vbn_in   | dummies, C_TAIL, |<-----------------------+  +----------+
-                   +-------------+--------->| C_CASC, C_BIAS   |  vbuf (store only)
-                          |                 +------------------+---------------------------------> VCASC
-                        ITEST
+ +-----------+ vbp +-------------+ vrep     +------------------+  vhold  +----------+ vbuf +----------+
+ | reference |---->| bias_mirror |--------->| hold             |-------->| buffer   |----->| gating   |--> VTAIL
+ | beta mult.|     | cascode     | vcasc_in | replica + casc., |   vbn   | cascoded |   |  | switches,|
+ | trim, s-u |     | mirror      |--------->| sample switches, |-------->| follower |   |  | precharge|
+ +-----------+     |             | vbn_in   | dummies, VREP    |<---------------------+   +----------+
+                   +-------------+--------->| preset, C_TAIL,  |  vbuf (store only)
+                          |                 | C_CASC, C_BIAS   |---------------------------------> VCASC
+                        ITEST               +------------------+
  CLK, RST_N, EN, TEST --> sequencer --> EN_BIAS, STR, BUF_EN, READY
 ```
 
+The hold cell and the buffer are drawn in Magic from the kit's own device generators (doc/hold.png, doc/buffer.png), and the macro's testbenches simulate their extracted netlists. The reference, the bias mirror and the gating block are still simulated as schematics with estimated wire loads.
+
+RST_N must be held low until VDD has been within 1.62 to 1.98 V for at least 1 us, because a store made while the supply still ramps holds a wrong voltage for a whole cycle.
+
+The first store after reset or TEST lasts three periods, so that the held nodes settle from any voltage, and READY rises half a period after it ends. Later refreshes last two periods.
+
 ## Results
 
-Every figure below was simulated on the schematic (hand-written SPICE with junction areas and estimated wire loads), since no block is drawn yet. Each comes from `signoff sim signoff/pomba.toml BENCH`, which runs the rows of that testbench at their corners. The core testbenches first trim the reference at 1.8 V and 27 C, as production test does. Where a row is held at 0 C and 70 C, both are given.
+The rows below are the specification's, with the project's own rows after them. Each figure is the worst over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) and the temperatures that the row runs. The hold cell and buffer are simulated from their extracted layouts (Magic, capacitance only), and the reference, bias mirror, gating block and sequencer from their schematics with estimated wire loads. Every core testbench first trims the reference at 1.8 V and 27 C, as production test does.
 
-| Row | Limit | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) | Status | Testbench |
-|---|---|---|---|---|---|---|
-| Reference current after trim, 27 C, 1.62 to 1.98 V | 9.5 to 10.5 uA | 9.98 to 10.03 | 9.92 to 9.96 | 10.04 to 10.12 | met | trim |
-| Reference current at the middle code, 27 C (stretch) | reported | 9.98 to 10.03 | 7.98 to 8.02 | 13.43 to 13.49 | reported | trim |
-| Trimmed current span over 0 to 70 C (stretch) | reported | 26.3% | 26.3% | 26.0% | reported | trim |
-| Reference start-up, 0 C / 70 C | 1.0 us | 0.50 / 0.45 | 0.55 / 0.48 | 0.45 / 0.37 | met | startup |
-| Held tail current after STR falls, worst of 30 mismatch samples | 1.5% | 0.70% | 0.80% | 0.58% | met | store (30 samples) |
-| Tail current within 2% after EN rises, 0 C / 70 C | 15 ns | 13.0 / 13.2 | 14.5 / 14.3 | 12.3 / 12.4 | met | wake |
-| Held tail current droop over a cycle, 70 C | 2% | 0.060% | 0.083% | 0.051% | met | droop |
-| Droop, stretch goal, 70 C | 0.5% | 0.060% | 0.083% | 0.051% | met | droop |
-| Tail current 50 ns after a 100 mV supply step, 0 C / 70 C | 1% | 1.03 / 0.78 | 1.09 / 0.88 | 0.96 / 0.70 | missed, pending | step |
-| Phase margin of the follower and the store loop, 0 C / 70 C | 60 deg | 67.8 / 68.5 | 68.1 / 68.9 | 67.6 / 68.3 | met | loop |
-| Whole macro, tail current at every EN, typical | 3.5% | 2.61% | | | met | cycle |
-| Whole macro, tail current at every EN | 3.5% | 2.61% | 3.19% | 2.45% | met | cycle |
-| Average supply current over a cycle, loads excluded | 10 uA | 7.76 uA | | | met | cycle |
-| Model against transistors on droop, 70 C | 0.3 pp | | | | not built, pending | model |
-| Sequencer bench failures and reset test | 0 | | | | not built, pending | logic |
-| Sequencer routing and slack | 0 violations, no negative slack | | | | not built, pending | flow |
+Run A is `make test` on a clean clone of commit 6d49e7d. Run B is `signoff sim signoff/pomba.toml cycle --corner C` and `signoff sim signoff/pomba.toml powerup` at commit b2b58b2, after the sequencer's last change, which run A's cycle and power-up runs predate.
 
-The store, wake, droop and supply-step rows are specified on extracted transistors. They run on the schematic until the hold cell and buffer are drawn, and signoff/pending says so.
+| Row | Limit | Worst figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| Reference current after trim, 27 C, 1.62 to 1.98 V | 9.5 to 10.5 uA | 10.10 to 10.17 uA | ff_hot, 1.98 V (highest) | schematic | A |
+| Reference current at the middle code, 27 C | reported | 7.72 to 13.12 uA | ss_cold to ff_hot | schematic | A |
+| Trimmed current span over 0 to 70 C | reported | 26.96% | ss_cold | schematic | A |
+| Reference start-up to within 1% | 1.0 us | 0.93 us | ss_cold, 0 C | schematic | A |
+| Held tail current just after STR falls, 30 mismatch samples | 1.5% | 1.00% | ss_cold, sample 30 | extracted hold and buffer | A |
+| Tail current within 2% after EN rises | 15 ns | 10.9 ns | ss_cold, 70 C | extracted hold and buffer | A |
+| Held tail current droop over 64 us, 70 C | 2% | 0.25% | ss_cold | extracted hold and buffer | A |
+| Droop, stretch goal | 0.5% | 0.25% | ss_cold | extracted hold and buffer | A |
+| Tail current 50 ns after a 100 mV supply step | 1% | 0.73% | ss_cold, 70 C | extracted hold and buffer | A |
+| Phase margin of the follower and the store loop | 60 deg | 77.5 deg | ff_hot, 0 C | extracted hold and buffer | A |
+| Whole macro, tail current at every EN, typical | 3.5% | 1.24% | tt | extracted hold and buffer | B |
+| Whole macro, tail current at every EN | 3.5% | 1.24% | tt (ss_cold 0.81%, ff_hot 1.14%) | extracted hold and buffer | B |
+| Average supply current over a cycle, loads excluded | 10 uA | 9.78 uA | tt | extracted hold and buffer | B |
+| Model against transistors on droop, 70 C | 0.3 pp | not built | | | |
+| Sequencer bench failures and reset test | 0 | not built | | | |
+| Sequencer routing, setup and hold slack | 0 violations, no negative slack | not built | | | |
+| First EN after power-up, RST_N released 1 us after the ramp (own row) | 1.5% | 0.11% | ss_cold | extracted hold and buffer | B |
+| READY after the first STR's fall (own row) | after | 249.7 ns after | ss_cold | schematic sequencer | B |
+| Trimmed current of each of 30 mismatch samples (own row) | 9.5 to 10.5 uA | 9.80 to 10.22 uA | tt to ss_cold | schematic | A |
+| Hold cell's step as the switches open (hold.toml) | 0.22 mV | 0.05 mV | ff_hot | extracted hold cell | A |
+| Buffer's output 50 ns after a 100 mV supply step (buffer.toml) | 2.2 mV | 1.60 mV | ss_cold, 70 C | extracted buffer | A |
+
+The hold cell and buffer pass DRC in Magic and KLayout with no error and match their schematics in netgen (run A). The moving nets of the hold cell couple 0.18 fF to VHOLD in total, printed by the store testbench from the extracted netlist. The open-dummy fault in tests/faults/ is caught by the hold cell's row. Rows still open are listed in signoff/pending, which `make test` prints.
 
 ## Use
 
@@ -47,12 +60,18 @@ Two commands set up and check everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables and the synthesised sequencer netlist, then runs the whole-macro cycle testbench at typical and prints its figures (about 20 minutes on one core) |
-| `make test` | runs the unit tests, prints signoff/pending, and runs `signoff run` on each configuration in signoff/ |
+| `make` | builds the gm/ID tables, the synthesised sequencer netlist and the hold cell and buffer layouts, then runs the whole-macro cycle testbench at typical and prints its figures (about 30 minutes on one core) |
+| `make test` | runs the unit tests, prints signoff/pending, and runs `signoff run` on each configuration in signoff/ side by side, with each run's time |
 
-The project needs the sign-off tool `signoff`, which judges every row of the specification from the project's own testbenches, and ngspice, Yosys and the SKY130 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` accepts while the design is being completed. `.ci/run` installs what CI needs and calls `make test`.
+The project needs the sign-off tool `signoff`, which judges every row of the specification from the project's own testbenches, and ngspice, Yosys, Magic, netgen, KLayout and the SKY130 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` accepts while the design is being completed. `.ci/run` installs what CI needs and calls `make test`.
 
-While designing, one testbench at one corner runs with `signoff sim signoff/pomba.toml BENCH --corner tt`.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/pomba.toml | models | every row of the specification, on the extracted hold cell and buffer and the schematics of the other blocks |
+| signoff/hold.toml | analog | DRC, LVS and extraction of the hold cell, its step as the switches open, and the open-dummy fault |
+| signoff/buffer.toml | analog | DRC, LVS and extraction of the buffer, and the follower's output step after a supply step |
+
+While designing, one testbench at one corner runs with `signoff sim signoff/pomba.toml BENCH --corner tt`, and `make crossed` runs the short testbenches at the corners that the specification's ranges allow beyond the three signed off (bench/crossed.toml). `make layout` draws the hold cell and buffer into build/layout/, and `make layout-plots` renders doc/hold.png and doc/buffer.png.
 
 ## Repository
 
@@ -60,8 +79,9 @@ While designing, one testbench at one corner runs with `signoff sim signoff/pomb
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, and the tops pomba_core and pomba |
 | rtl/ | the sequencer in SystemVerilog and its synthesis script |
-| bench/ | the ngspice testbenches, the receiver loads and the trim testbench |
-| tools/ | the production trim procedure, the gm/ID tables, the waveform measurements and the netlist converter |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | datasheet material, the design review, the design notes and plots |
-| tests/ | unit tests, with their inputs in tests/cases/ |
+| layout/ | the Magic scripts that draw the hold cell and buffer from the kit's device generators |
+| bench/ | the ngspice testbenches, the receiver loads, the trim testbench and the crossed-corner configuration |
+| tools/ | the production trim procedure, the gm/ID tables, the waveform measurements, the coupling report, the layout plot and the netlist converter |
+| signoff/ | the locked limits, the configurations and the pending list |
+| doc/ | the design review, the design notes and plots |
+| tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
