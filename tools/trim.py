@@ -54,11 +54,15 @@ def read(stream, name="readings"):
     return readings
 
 
+def error_pct(readings, code, target=TARGET_UA):
+    return 100 * (readings[code] / target - 1)
+
+
 def choose(readings, target=TARGET_UA, tolerance_pct=TOLERANCE_PCT):
     """The code nearest the target, as a share of it, and of two equally near the lower; a die that trim cannot bring within
     the tolerance is refused."""
     code = min(CODES, key=lambda code: (abs(readings[code] / target - 1), code))
-    error = 100 * (readings[code] / target - 1)
+    error = error_pct(readings, code, target)
     if abs(error) > tolerance_pct:
         raise ReadingError(f"the nearest code {code} reads {readings[code]:g} uA, {error:+.2f}% from {target:g} uA, "
                            f"beyond the {tolerance_pct:g}% that trim must reach")
@@ -80,7 +84,7 @@ def main(argv):
     except (OSError, ReadingError) as error:
         print(f"trim: {error}; no code chosen", file=sys.stderr)
         return 2
-    error = 100 * (readings[code] / args.target - 1)
+    error = error_pct(readings, code, args.target)
     print(f"trim code {code} ({code:04b}): {readings[code]:.4g} uA, {error:+.2f}% from {args.target:g} uA")
     return 0
 
