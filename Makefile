@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CROSSED_CORNERS := ss_hot ff_cold ff_cold_low ff_rc_high ss_rc_low
 CROSSED_BENCHES := trim startup loop store wake step droop powerup
 
-.PHONY: all gmid rtl layout cycle test unit signoff crossed plots layout-plots clean
+.PHONY: all gmid rtl layout cycle logic flow test unit signoff crossed plots layout-plots clean
 
 all: gmid rtl cycle
 
@@ -40,6 +40,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 # the whole macro from reset through two stores, typical corner
 cycle: rtl layout
 	$(SIGNOFF) sim signoff/pomba.toml cycle --corner tt
+
+# the sequencer's testbench and reset test, and its OpenROAD flow
+logic: rtl
+	$(PYTHON) bench/logic.py
+
+flow: rtl
+	$(PYTHON) flow/flow.py
 
 test: unit signoff
 

@@ -142,3 +142,21 @@ READY on the same edge as STR's fall
 
 Counter lost under looser time steps
    To bring the cycle run under 15 minutes a corner, it was tried with trtol = 20, KLU and a largest step of 20 ns, which halved its time steps. At tt and ss_cold the sequencer then stored only once in 67 us (tools/measure.py refused both runs), because the kit's flip-flops again resolved wrongly at clock edges. KLU with a 20 ns largest step and the default trtol kept the count in a separate run, but in the full sign-off run at tt the counter lost one period, and the second store came 500 ns late, after the run's end. The cycle and power-up runs are back at reltol = 1e-4, the default trtol and a 5 ns largest step, and take about 26 CPU minutes a corner.
+
+Sequencer testbench and flow
+----------------------------
+
+Unknown RTL outputs before the first clock
+   With RST_N set low in its declaration, Icarus gave the RTL no falling edge on the clear, so its asynchronous resets acted only at the first clock edge and every output was unknown for the first 250 ns. The kit's cell models in the netlist resolved at once. The testbenches drive RST_N from unknown to low, as at power-up.
+
+Samples on EN's edges
+   The testbench first compared the outputs on a 5 ns grid that fell on EN's edges, so a sample could see EN's new level before BUF_EN had followed it, and it reported about 1400 false failures. Samples now lie between whole nanoseconds, where no input moves, and at least 8 ns after the last input edge, which covers the netlist's unit cell delays.
+
+Constant read as a supply net
+   The synthesised netlist keeps the reset synchroniser's constant input literal (1'h1), and detailed routing refused the net that OpenROAD made of it as a supply net (DRT-0305). The flow inserts a conb_1 tie cell before floorplanning, as the netlist converter does for the cycle run.
+
+Hold buffers from the flow's own margin
+   With 0.25 ns of clock uncertainty on hold as well as setup, and a hold margin of 0.1 ns, the worst hold slack at the fast corner was 6 ps before repair (READY's own loop), and the flow inserted 7 hold buffers and 7 port buffers, so its slack judged a netlist that the cycle run does not simulate. Hold uncertainty is 0.05 ns beside the 5% derate, the margin 0.05 ns, and ports stay unbuffered. The flow then adds no buffer in the data paths, only the clock tree (three clkbuf_16) and the tie cell, and the worst hold slack is 0.25 ns (`python3 flow/flow.py`, extracted by the flow's OpenRCX).
+
+Metrics repeated by the flow
+   The flow's metrics files repeat some keys. Detailed routing writes its antenna count after each repair and once more at its end, and the final report writes power and area once for each corner. The flow script first refused every repeated key, so it could not read a good run. It reads the last antenna count and refuses a repeat of any other key that it reads.
