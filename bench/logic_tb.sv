@@ -63,13 +63,13 @@ module logic_tb;
     #1ns RST_N = 0;
     run_periods(3);
     #(PERIOD / 5) RST_N = 1;
-    wait_count(3, 0);
+    wait_count(3);
     wait_count(3, 10);
-    wait_count(10, 0);
+    wait_count(10);
 
     // TEST asserted during a store, 20 ns into STR's second period
     wait_count(127);
-    #20ns TEST = 1;
+    #19ns TEST = 1;
     run_periods(3);
     #(PERIOD * 0.3) TEST = 0;
     wait_count(10);
@@ -90,8 +90,8 @@ module logic_tb;
     #(PERIOD * 0.45) RST_N = 1;
     wait_count(10);
 
-    // every EN placement at every count
-    while (cycles < 8) wait_count(10);
+    // five whole cycles give every EN placement at every count
+    repeat (PLACES) wait_count(10, 10);
 
     $display("rtl: %0d failures over %0d STR pulses and %0d READY rises", check_rtl.failures, check_rtl.str_pulses,
              check_rtl.ready_rises);
