@@ -20,6 +20,9 @@ FIGURES = {
 }
 COUNTS = {"route_violations"}
 
+# a slack beyond the clock period means that no path was timed, as with a clock that the SDC missed
+PERIOD_NS = 500.0
+
 # detailed routing checks antennas after each repair and once more at its end, and the last is the final count
 LAST_OF_REPEATS = {"detailedroute__antenna__violating__nets"}
 
@@ -74,6 +77,8 @@ def figures(metrics_dir):
         if name in COUNTS and any(value != int(value) or value < 0 for value in values):
             raise FlowError(f"{path}: {name} counts {values}, not whole numbers")
         found[name] = sum(values)
+        if name not in COUNTS and found[name] > PERIOD_NS:
+            raise FlowError(f"{path}: {name} is {found[name]:g}, beyond the {PERIOD_NS:g} ns period, so no path was timed")
     return found
 
 

@@ -36,6 +36,10 @@ class FiguresTest(unittest.TestCase):
         with self.assertRaisesRegex(flow.FlowError, "5_2_route.json: unreadable JSON"):
             flow.figures(CASES / "truncated")
 
+    def test_untimed(self):
+        with self.assertRaisesRegex(flow.FlowError, "setup_slack_ns is 1e\\+30, beyond the 500 ns period"):
+            flow.figures(CASES / "untimed")
+
     def test_missing_key(self):
         with self.assertRaisesRegex(flow.FlowError, "no detailedroute__route__drc_errors"):
             flow.figures(CASES / "missing_key")
