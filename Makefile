@@ -7,8 +7,10 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 export TMPDIR := /tmp
 CROSSED_CORNERS := ss_hot ff_cold ff_cold_low ff_rc_high ss_rc_low
 CROSSED_BENCHES := trim startup loop store wake step droop powerup
+DATASHEET_RUNS := trim.tt trim.ss_cold trim.ff_hot wake.tt droop.tt step.tt noise.tt
+DATASHEET_PLOTS := doc/trim.png doc/wake.png doc/droop.png doc/step.png
 
-.PHONY: all gmid rtl layout cycle test unit signoff crossed plots layout-plots clean
+.PHONY: all gmid rtl layout cycle test unit signoff crossed plots layout-plots datasheet-runs datasheet-plots clean
 
 all: gmid rtl cycle
 
@@ -72,8 +74,35 @@ plots: gmid
 
 layout-plots: doc/hold.png doc/buffer.png
 
+# the buffer's denser drawing is rendered narrower to keep its PNG small
+LAYOUT_WIDTH_buffer := 800
 doc/%.png: build/layout/%.gds tools/layout_png.py
-	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@ --width $(or $(LAYOUT_WIDTH_$*),1000)
+
+# datasheet runs outside CI, each in a folder of its own with its CPU time at the end of its log
+AT_trim := --at temp=27 --at vdd=1.8
+AT_wake := --at temp=27
+AT_droop := --at temp=70
+AT_step := --at temp=27
+CONFIG_noise := bench/datasheet.toml
+
+datasheet-runs: $(DATASHEET_RUNS:%=build/datasheet/%.log)
+
+.SECONDEXPANSION:
+build/datasheet/%.log: $$(wildcard bench/$$(basename $$*).sp bench/$$(basename $$*).py) $(wildcard ip/*.spice bench/*.spice) \
+		bench/datasheet.toml signoff/pomba.toml build/rtl/sequencer.spice build/layout/hold.gds build/layout/buffer.gds
+	mkdir -p build/datasheet
+	TIMEFORMAT='cpu %U s user, %S s system, %R s wall'; \
+	{ time $(SIGNOFF) sim -j 1 --out build/datasheet/$* $(or $(CONFIG_$(basename $*)),signoff/pomba.toml) \
+		$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) $(AT_$(basename $*)) > $@.partial 2>&1; } 2>> $@.partial \
+		|| { cat $@.partial; exit 1; }
+	mv $@.partial $@
+	cat $@
+
+datasheet-plots: $(DATASHEET_PLOTS) layout-plots
+
+$(DATASHEET_PLOTS) &: tools/datasheet_plots.py $(filter-out build/datasheet/noise.%,$(DATASHEET_RUNS:%=build/datasheet/%.log))
+	$(PYTHON) tools/datasheet_plots.py build/datasheet doc
 
 clean:
 	rm -rf build

@@ -142,3 +142,12 @@ READY on the same edge as STR's fall
 
 Counter lost under looser time steps
    To bring the cycle run under 15 minutes a corner, it was tried with trtol = 20, KLU and a largest step of 20 ns, which halved its time steps. At tt and ss_cold the sequencer then stored only once in 67 us (tools/measure.py refused both runs), because the kit's flip-flops again resolved wrongly at clock edges. KLU with a 20 ns largest step and the default trtol kept the count in a separate run, but in the full sign-off run at tt the counter lost one period, and the second store came 500 ns late, after the run's end. The cycle and power-up runs are back at reltol = 1e-4, the default trtol and a 5 ns largest step, and take about 26 CPU minutes a corner.
+
+Datasheet
+---------
+
+Noise analysis stopped without an input source
+   The first noise deck stopped with "Noise input source vdd has no AC value", and every integrated figure after it was empty. ngspice requires an AC value on the source that a noise analysis names, even where only the output noise is used. The supply carries ac 0, which leaves the operating point and the AC transconductance run untouched.
+
+Buffer plot older than its layout
+   The committed doc/buffer.png still showed the buffer before its idle device went back to L 4. Rendering the current layout at the old width gave a 70 kB file, so the buffer is rendered 800 pixels wide by ``make layout-plots``.

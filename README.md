@@ -22,6 +22,8 @@ RST_N must be held low until VDD has been within 1.62 to 1.98 V for at least 1 u
 
 The first store after reset or TEST lasts three periods, so that the held nodes settle from any voltage, and READY rises half a period after it ends. Later refreshes last two periods.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes how a receiver integrates the macro.
+
 ## Results
 
 The rows below are the specification's, with the project's own rows after them. Each figure is the worst over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) and the temperatures that the row runs. The hold cell and buffer are simulated from their extracted layouts (Magic, capacitance only), and the reference, bias mirror, gating block and sequencer from their schematics with estimated wire loads. Every core testbench first trims the reference at 1.8 V and 27 C, as production test does.
