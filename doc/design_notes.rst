@@ -160,3 +160,12 @@ Hold buffers from the flow's own margin
 
 Metrics repeated by the flow
    The flow's metrics files repeat some keys. Detailed routing writes its antenna count after each repair and once more at its end, and the final report writes power and area once for each corner. The flow script first refused every repeated key, so it could not read a good run. It reads the last antenna count and refuses a repeat of any other key that it reads.
+
+Datasheet
+---------
+
+Noise analysis stopped without an input source
+   The first noise deck stopped with "Noise input source vdd has no AC value", and every integrated figure after it was empty. ngspice requires an AC value on the source that a noise analysis names, even where only the output noise is used. The supply carries ac 0, which leaves the operating point and the AC transconductance run untouched.
+
+Buffer plot older than its layout
+   The committed doc/buffer.png still showed the buffer before its idle device went back to L 4. Rendering the current layout at the old width gave a 70 kB file, so the buffer is rendered 800 pixels wide by ``make layout-plots``.
