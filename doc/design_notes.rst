@@ -66,6 +66,9 @@ Flip-flops resolved wrongly at the default tolerance
 First store still slewing in the wake window
    The wake testbench first judged an EN inside the store window that follows power-up, when VHOLD was still slewing from 0 V, and read 19 to 21 ns. The testbench now sets the held nodes with a first store and judges a second wake window, as in a running macro.
 
+Held nodes drifted at the default tolerance
+   In the droop run at ss_cold, 70 C (extracted hold cell and buffer) VHOLD rose 6.5 uV every period through hold, and VBN and VCASC rose with it, although nothing conducts onto them. The drift is numerical. The same deck run to 12 us with reltol = 1e-4 drifts 0.25 uV a period, and with reltol = 1e-5 it does not drift. The drift makes about 0.16 percentage points of the 0.25% droop figure at ss_cold (``signoff sim signoff/pomba.toml droop --corner ss_cold``), and the first EN's offset makes the rest. The 12 us run at reltol = 1e-4 took 1.8 CPU minutes against 2.7 for the whole 65.8 us run at the default, so the droop testbench still runs at the default tolerance, and its figure overstates the droop.
+
 Store order and trim
 --------------------
 
@@ -142,3 +145,17 @@ READY on the same edge as STR's fall
 
 Counter lost under looser time steps
    To bring the cycle run under 15 minutes a corner, it was tried with trtol = 20, KLU and a largest step of 20 ns, which halved its time steps. At tt and ss_cold the sequencer then stored only once in 67 us (tools/measure.py refused both runs), because the kit's flip-flops again resolved wrongly at clock edges. KLU with a 20 ns largest step and the default trtol kept the count in a separate run, but in the full sign-off run at tt the counter lost one period, and the second store came 500 ns late, after the run's end. The cycle and power-up runs are back at reltol = 1e-4, the default trtol and a 5 ns largest step, and take about 26 CPU minutes a corner.
+
+Model
+-----
+
+The real-number model (model/pomba_model.sv) integrates the held node through the store as C_hold dV/dt = I_mirror - I_replica(V), adds the injected charge as the switches open, and through hold moves the node by its leakage over C_hold, with one leakage for the reference asleep and one for it awake. Each EN brings the line to the precharge level, and the follower then moves it at its slew rate and bandwidth. An EN that wakes the buffer carries the wake offset, and the first EN after a store, with the buffer already on, does not. The tail current is the unit tail's at the line voltage through its gm/ID. The model testbench (bench/model.py) takes every parameter from block runs at the run's own corner and compares the model's droop with a transistor droop run.
+
+Wake offset read from the line voltage
+   The wake offset was first the difference of VTAIL between the ends of the first EN after the store and the next one, 248 uV at ff_hot, 70 C, which the unit tail's gm/ID of 3.48 turns into 0.086% of current. The transistor run's currents differ by 0.059%, because the load tail's current is still settling at the end of a pulse (about 0.01% a nanosecond at ss_cold, 70 C) and does not follow the line's voltage of that moment. The offset is now the ratio of the two pulse-end currents, turned into gate voltage through gm/ID.
+
+Injected charge read as zero
+   ngspice's meas keeps seven significant digits, so VHOLD before and after the switches open read the same at ss_cold, 70 C, and the injected charge was zero. The step is now read from the held node's deviation from its settled value, and is 0.07 uV there.
+
+Leaky switch with the reference awake
+   With the VREP clamp left out, the model first read 7.2% droop at ff_hot, 70 C against 18.7% for the transistors. Up to the last EN before EN_BIAS rises the two agree (7.0% for the transistors), but in the three periods before the next store the mirror drives VREP towards VDD and the off switch leaks about 130 nA into VHOLD. The leakage run now takes a second operating point with the reference awake, which the model uses while EN_BIAS is high, and reads 24.0% for the same fault.
