@@ -151,6 +151,28 @@ Model
 
 The real-number model (model/pomba_model.sv) integrates the held node through the store as C_hold dV/dt = I_mirror - I_replica(V), adds the injected charge as the switches open, and through hold moves the node by its leakage over C_hold, with one leakage for the reference asleep and one for it awake. Each EN brings the line to the precharge level, and the follower then moves it at its slew rate and bandwidth. An EN that wakes the buffer carries the wake offset, and the first EN after a store, with the buffer already on, does not. The tail current is the unit tail's at the line voltage through its gm/ID. The model testbench (bench/model.py) takes every parameter from block runs at the run's own corner and compares the model's droop with a transistor droop run.
 
+The droop figures below come from ``signoff sim signoff/pomba.toml model --corner C`` at 70 C, with the hold cell and buffer extracted. At ss_cold the difference is the transistor run's numerical drift (Held nodes drifted at the default tolerance), and the ff_hot run's held tail current rises through hold in the same way. The model's wake-up (4 to 6 ns at 70 C) is shorter than the transistors' (10.9 ns at ss_cold, 70 C in the README's results), because it leaves out the buffer's start and the load tail's channel lag. No row judges it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model droop
+     - Transistor droop
+     - Difference
+   * - tt
+     - 0.0466%
+     - 0.0463%
+     - 0.0003 pp
+   * - ss_cold
+     - 0.086%
+     - 0.252%
+     - 0.166 pp
+   * - ff_hot
+     - 0.059%
+     - 0.140%
+     - 0.081 pp
+
 Wake offset read from the line voltage
    The wake offset was first the difference of VTAIL between the ends of the first EN after the store and the next one, 248 uV at ff_hot, 70 C, which the unit tail's gm/ID of 3.48 turns into 0.086% of current. The transistor run's currents differ by 0.059%, because the load tail's current is still settling at the end of a pulse (about 0.01% a nanosecond at ss_cold, 70 C) and does not follow the line's voltage of that moment. The offset is now the ratio of the two pulse-end currents, turned into gate voltage through gm/ID.
 
@@ -158,4 +180,4 @@ Injected charge read as zero
    ngspice's meas keeps seven significant digits, so VHOLD before and after the switches open read the same at ss_cold, 70 C, and the injected charge was zero. The step is now read from the held node's deviation from its settled value, and is 0.07 uV there.
 
 Leaky switch with the reference awake
-   With the VREP clamp left out, the model first read 7.2% droop at ff_hot, 70 C against 18.7% for the transistors. Up to the last EN before EN_BIAS rises the two agree (7.0% for the transistors), but in the three periods before the next store the mirror drives VREP towards VDD and the off switch leaks about 130 nA into VHOLD. The leakage run now takes a second operating point with the reference awake, which the model uses while EN_BIAS is high, and reads 24.0% for the same fault.
+   With the VREP clamp left out, the model first read 7.2% droop at ff_hot, 70 C against 18.7% for the transistors. Up to the last EN before EN_BIAS rises the two agree (7.0% for the transistors), but in the three periods before the next store the mirror drives VREP towards VDD and the off switch leaks about 130 nA into VHOLD. The leakage run now takes a second operating point with the reference awake, which the model uses while EN_BIAS is high, and reads 23.7% for the same fault (``signoff sim signoff/pomba.toml model --corner ff_hot`` on a patched copy).
