@@ -24,6 +24,11 @@ set wr_singlescale
 set wr_vecnames
 * pass 2 is the refresh
 foreach start 0 1 2
+  * only the first store runs on to the values that start the refresh
+  set stop = 2.9u
+  if $start eq 0
+    set stop = 3.5u
+  end
   if $start eq 2
     alterparam first = 0
     alterparam held_start = 0
@@ -35,7 +40,7 @@ foreach start 0 1 2
   end
   reset
   save v(en) v(str) i(vtail) @m.xcore.xbias_mirror.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[id] v(xcore.xhold.tail_drain) v(xload1.drain) v(xcore.xhold.sample_bar) v(xcore.xhold.replica_gate) v(xcore.vhold) v(vcasc) v(xcore.vbn)
-  tran 1n 3.5u 0 2n
+  tran 1n $stop 0 2n
   let en = v(en)
   let str = v(str)
   let i_tail = i(vtail)

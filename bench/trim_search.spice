@@ -13,7 +13,7 @@ while code_high - code_low gt 1
   alterparam trim_code = $&code
   reset
   option temp=27
-  tran 1n 1u 0 5n
+  tran 5n 1u 0 20n
   meas tran iref avg i(vtester) from=0.9u to=1u
   if iref lt 10u
     let code_low = code
@@ -29,7 +29,7 @@ if current_low eq 0
   alterparam trim_code = $&code_low
   reset
   option temp=27
-  tran 1n 1u 0 5n
+  tran 5n 1u 0 20n
   meas tran iref avg i(vtester) from=0.9u to=1u
   let current_low = iref
 end
@@ -37,7 +37,7 @@ if current_high eq 0
   alterparam trim_code = $&code_high
   reset
   option temp=27
-  tran 1n 1u 0 5n
+  tran 5n 1u 0 20n
   meas tran iref avg i(vtester) from=0.9u to=1u
   let current_high = iref
 end

@@ -146,6 +146,9 @@ READY on the same edge as STR's fall
 Counter lost under looser time steps
    To bring the cycle run under 15 minutes a corner, it was tried with trtol = 20, KLU and a largest step of 20 ns, which halved its time steps. At tt and ss_cold the sequencer then stored only once in 67 us (tools/measure.py refused both runs), because the kit's flip-flops again resolved wrongly at clock edges. KLU with a 20 ns largest step and the default trtol kept the count in a separate run, but in the full sign-off run at tt the counter lost one period, and the second store came 500 ns late, after the run's end. The cycle and power-up runs are back at reltol = 1e-4, the default trtol and a 5 ns largest step, and take about 26 CPU minutes a corner.
 
+Device bypass moved the trimmed reference
+   ngspice's device bypass (bypass = 1), which skips evaluating a device whose terminal voltages have barely moved, cut the store testbench's time by a third at tt with the same trim code. In the whole-macro run at tt, though, the trim search chose code 12 (9.91 uA) where it chooses 9, and the supply current read 10.92 uA against 9.78 uA (``signoff sim signoff/pomba.toml cycle --corner tt`` with bypass = 1 in a scratch copy, 25 CPU minutes). Bypass is left off. The trim search now steps the reference's settling at 20 ns at most, which gave the same codes and trimmed currents at all three corners, and only the first store of the store testbench runs on past the first EN to the values that start the refresh.
+
 Sequencer testbench and flow
 ----------------------------
 
