@@ -87,6 +87,21 @@ Weaker start-up kick
 Trim range against mismatch
    The series segments change the resistance by the same amount at every code, so current steps grow from 3.1% at the low codes to 5.4% at the high ones, and sixteen codes span 1.84 (ss) to 1.96 (ff), of which the process corners alone take 1.69 at 27 C. After recentring, a die may be 4.2% (ff) or 3.8% (ss) from nominal before it chooses an end code, 1.2 to 1.6 sigma of the 2.6 to 3.2% mismatch, so 3 of the 30 ss_cold samples choose code 15 and 1 of the 30 ff_hot samples code 0. Every sample still trims within 2.5% of 10 uA. A margin of one code at 3 sigma at both ends needs current steps equal in percent, which a different trim network would give, or a mismatch near 1.5%.
 
+Slow start-up at the crossed corners
+   At corners beyond the three signed off, the reference settled within 1% in 1.03 us at ss, 1.62 V, 70 C, 1.09 us at ff with resistors and capacitors high (0 C) and 1.07 us at ss with them low (70 C). After the kick ends, the current approaches its final value with one time constant of 200 to 250 ns, the slow mode of the beta-multiplier loop, which its positive loop gain stretches to several times the sum of its node time constants. In scratch runs at ss, 1.62 V, 70 C, 1 pF added to a node lengthened that time constant by 125 ns on the pfet cascode gate line behind the 33 kOhm drop, 76 ns on the nfet cascode gate, 51 ns on the nfet gates and 38 ns on VBP. The pfet cascodes are therefore 20/1 instead of 40/2 and the nfet cascode 10/1 instead of 20/2. Each keeps its squares on a quarter of the gate area and of the overlap between loop nodes that move in opposite directions. The slow time constant is now 170 to 235 ns, and the worst start-up is 0.93 us at ss, 1.62 V, 70 C, with 0.83 us at the signed-off corners (schematic, `signoff sim signoff/pomba.toml startup --corner C -j 2` at tt, ss_cold and ff_hot, and `signoff sim bench/crossed.toml startup --corner C -j 2` at the five crossed corners). The lower nfet cascode leaves the wide drain about 20 mV lower, so the current at each code falls by about 1% and the trimmed current at 1.8 V by 0.8 to 0.9%, with the same codes as before (9 at tt, 14 at ss_cold, 2 at ff_hot). The largest step at 1.8 V is 5.45% (ff_hot, code 14 to 15, against 5.42%), and the trimmed span over 0 to 70 C is at most 27.2% (against 27.0%). Thirteen mismatch samples at tt gave 3.1% sigma of the untrimmed current (`signoff sim signoff/pomba.toml trim --corner tt --samples 30 --at vdd=1.8 -j 2`, stopped after 13 samples), and the loop row holds 77.5 degrees or more (`signoff sim signoff/pomba.toml loop --corner C -j 2`, schematic).
+
+Trim range at the crossed corners
+   At 27 C the middle code gives 7.10 uA at ff with resistors high and 14.07 uA at ss with resistors low (1.62 V), a ratio of 1.98, because a constant-gm current goes as 1/(mu R^2) and those crossings add the nfet and resistor spreads. The sixteen codes span 1.83 and 1.96 there, so the nominal die already chooses code 15 (9.74 uA at 1.62 V) or code 0 (10.04 uA). Even equal steps of 5.5% would span only 2.23 against the 2.35 that the crossings and 3 sigma of mismatch need. With series segments each step is set by the segment of its carry over the string left at that code, and a calculation with ideal resistors puts the present segments within 0.5% of the widest range that such a string allows below the present largest step. The three attempts below were dropped, and the row stays open in signoff/pending.
+
+Larger nfet pair after the faster start-up
+   With the faster cascodes in place, the nfet diode and wide devices were taken to 6/8 again to lower the mismatch that each end code has to cover. Start-up then took 1.09 us at ff with resistors and capacitors high, 70 C (`signoff sim bench/crossed.toml startup --corner ff_rc_high -j 2`, schematic), so the pair stays at 3/4.
+
+Wider trim segments
+   Segments 8% longer widened the span at ff_hot from 1.98 to 2.05, but the step from code 11 to 12 grew to 6.02% (`signoff sim signoff/pomba.toml trim --corner ff_hot --at vdd=1.8 -j 1`, schematic), above 5.5%. The segments keep their lengths.
+
+Top trim bit as a shunt
+   TRIM3 was made to switch a 71 kOhm res_high_po across the whole resistor instead of shorting the top segment, so that the lower bits' steps shrink with the resistance in the upper half. The span stayed at 1.84 (ff, resistors high) and 1.97 (ss, resistors low), the carry step from code 7 to 8 reached 7.5%, and the steps above it fell to 3.2 to 5.0% (`signoff sim bench/crossed.toml trim --corner C --at vdd=1.8 -j 1`, schematic). A shunt across the whole string scales each step in percent by the same factor as the resistance, so the upper half repeats the spread of the lower one and the range does not grow. The series string stays.
+
 First store from 0 V at ss, 0 C
    With the redesigned buffer, the longer delay and the extracted hold cell, the first store with every held node at 0 V read 4.71% at ss_cold, 0 C (store testbench), and the first EN after power-up 4.13% (power-up testbench), against 1.5%. At 0 C the trimmed mirror gives 9.06 uA, which slews C_TAIL and its 0.6 pF of extracted wiring at 2 V/us, and the store loop then settles with a time constant near 110 ns, so 1 us of STR leaves about 10 mV. The buffer has no bias until VBN is sampled, so VBUF, raised to 1 V by the precharge of the EN before, keeps MREP on and holds C_TAIL back for another 150 ns. Sampling VBN at STR's rise instead of after the delay gave 3.07%. The sequencer now starts the first store after reset or TEST one period early, so that store lasts three periods, and later refreshes keep two.
 

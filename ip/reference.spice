@@ -6,9 +6,9 @@ xenable_n disable EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 
 * pmos mirror with self-biased cascodes
 xleft_mirror left_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 11 at L 4, lvt for the 1.62 V stack, 320 um^2 because this pair sets most of the mismatch
-xleft_cascode cascode_n cascode_p left_drain VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 12 at L 2, long to hold the left drain against the supply
+xleft_cascode cascode_n cascode_p left_drain VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, 20 squares on a quarter of the area because its gate sits behind the 33 kOhm drop and slows start-up
 xright_mirror right_drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches the left mirror
-xright_cascode VBP cascode_p right_drain VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches the left cascode
+xright_cascode VBP cascode_p right_drain VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the left cascode
 xcascode_drop VBP cascode_p VSS sky130_fd_pr__res_high_po w=0.69 l=68 $ 33 kOhm, 0.33 V leaves 0.27 V across each mirror device
 
 * nmos pair
@@ -18,7 +18,7 @@ xwide1 wide_drain gate_n wide_source VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87
 xwide2 wide_drain gate_n wide_source VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one quarter of K = 4
 xwide3 wide_drain gate_n wide_source VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one quarter of K = 4
 xwide4 wide_drain gate_n wide_source VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one quarter of K = 4
-xwide_cascode cascode_p cascode_n wide_drain VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 18 at L 2, low threshold leaves the wide drain near 0.37 V
+xwide_cascode cascode_p cascode_n wide_drain VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 18, low threshold leaves the wide drain near 0.37 V, L 1 for less Miller capacitance across the loop
 
 * source resistor and trim
 * each segment is the sum of the smaller ones plus one step sized for the string at its carry, because
