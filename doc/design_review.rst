@@ -49,7 +49,7 @@ First review
      - TEST could force STR low in the middle of a store, freezing a charge-sharing error, while READY stayed high.
      - moderate
      - TEST clears READY, and its release reloads count 123 as reset does.
-     - Sequencer RTL; the logic testbench is not built yet (signoff/pending).
+     - logic_bench, whose testbench pulses TEST during a store and during a hold.
    * - R8
      - At ss, 1.62 V, 0 C the buffer's stack with a pfet_01v8 mirror diode (threshold near 1.06 V) needs 1.44 to 1.64 V, and so does the VCASC_IN branch.
      - serious
@@ -207,7 +207,7 @@ The revised plan and the first-cut circuits were read for what breaks once the c
      - A fault that patches only the schematic of a drawn cell leaves its extracted netlist untouched.
      - moderate
      - A circuit fault in a drawn cell patches the schematic and the drawing script together, and its build redraws the cell.
-     - The open-dummy fault patches the drawing script and rebuilds it with make layout.
+     - The open-dummy fault patches the drawing script and rebuilds it with make layout, and the leaky-switch fault patches the hold cell's schematic and drawing script together.
    * - P6
      - The configurations ran one after another, so faults and two layout configurations had little of the 30 minutes left.
      - moderate
@@ -216,5 +216,5 @@ The revised plan and the first-cut circuits were read for what breaks once the c
    * - P7
      - The stock flow would synthesise the sequencer again, so its slack would judge a netlist that no transistor run covers.
      - minor
-     - The flow must take the project's own synthesised netlist.
-     - flow_setup and flow_hold (not built yet, signoff/pending).
+     - The flow takes the project's own synthesised netlist (SYNTH_NETLIST_FILES). It still adds a clock tree of three clkbuf_16 and a tie cell, which the cycle run does not simulate.
+     - flow_setup and flow_hold.
