@@ -164,6 +164,9 @@ Counter lost under looser time steps
 Device bypass moved the trimmed reference
    ngspice's device bypass (bypass = 1), which skips evaluating a device whose terminal voltages have barely moved, cut the store testbench's time by a third at tt with the same trim code. In the whole-macro run at tt, though, the trim search chose code 12 (9.91 uA) where it chooses 9, and the supply current read 10.92 uA against 9.78 uA (``signoff sim signoff/pomba.toml cycle --corner tt`` with bypass = 1 in a scratch copy, 25 CPU minutes). Bypass is left off. The trim search now steps the reference's settling at 20 ns at most, which gave the same codes and trimmed currents at all three corners, and only the first store of the store testbench runs on past the first EN to the values that start the refresh.
 
+Looser charge tolerance lost the count
+   Most of a hold period's time steps fall in the 25 ns of EN, where the wake-up is stepped to ngspice's charge tolerance. With chgtol = 1e-13 a 4 us piece of the cycle run took half the steps, and the store testbench moved by less than 0.01 pp in 20% less time. In whole cycle runs, though, the sequencer stored only once at tt and ff_hot, and the runs took 22 CPU minutes, no less than before (``signoff sim signoff/pomba.toml cycle --corner C`` in a scratch copy). The default charge tolerance stays.
+
 Sequencer testbench and flow
 ----------------------------
 
