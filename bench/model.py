@@ -230,7 +230,8 @@ meas tran slew max slope from=1.5u to=1.6u
 let slew_rate_v_per_us = slew/1e6
 echo "slew_rate_v_per_us = $&slew_rate_v_per_us"
 
-dc vgate {line_low} {line_high} 1m
+* the sweep runs past both measured points, because its last step can fall short of its end
+dc vgate {line_start} {line_stop} 1m
 meas dc current_low find i(vunit) at={line_low}
 meas dc current find i(vunit) at={line}
 meas dc current_high find i(vunit) at={line_high}
@@ -348,7 +349,8 @@ def main():
     line = wake["line_on_v"]
     follower = simulate("follower", deck(FOLLOWER, "model follower: buffer and gating into the receiver loads, and a unit tail",
                                          held=wake["hold_on_v"], low=wake["hold_on_v"] - SLEW_STEP, bias=store["bias_voltage_v"],
-                                         cascode=wake["cascode_on_v"], line=line, line_low=line - 1e-3, line_high=line + 1e-3),
+                                         cascode=wake["cascode_on_v"], line=line, line_low=line - 1e-3, line_high=line + 1e-3,
+                                         line_start=line - 2e-3, line_stop=line + 2e-3),
                         ["bandwidth_mhz", "slew_rate_v_per_us", "gm_id_per_v", "tail_current_ua"])
     simulate("transistor_droop", deck(DROOP, "model droop run: the core through a store and 123 hold periods", code=code))
 

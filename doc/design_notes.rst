@@ -167,6 +167,9 @@ Device bypass moved the trimmed reference
 Looser charge tolerance lost the count
    Most of a hold period's time steps fall in the 25 ns of EN, where the wake-up is stepped to ngspice's charge tolerance. With chgtol = 1e-13 a 4 us piece of the cycle run took half the steps, and the store testbench moved by less than 0.01 pp in 20% less time. In whole cycle runs, though, the sequencer stored only once at tt and ff_hot, and the runs took 22 CPU minutes, no less than before (``signoff sim signoff/pomba.toml cycle --corner C`` in a scratch copy). The default charge tolerance stays.
 
+Whole-macro runs past their time limit
+   In a whole CI run on a clean clone the cycle testbench took 39 CPU minutes at tt, and the runs at ss_cold and ff_hot were stopped at the testbench's 40-minute limit. With eight ngspice runs sharing the machine each whole-macro run is about half as slow again as on a quiet machine (26 minutes). The cycle testbench's limit is 90 minutes.
+
 Sequencer testbench and flow
 ----------------------------
 
@@ -229,3 +232,6 @@ Injected charge read as zero
 
 Leaky switch with the reference awake
    With the VREP clamp left out, the model first read 7.2% droop at ff_hot, 70 C against 18.7% for the transistors. Up to the last EN before EN_BIAS rises the two agree (7.0% for the transistors), but in the three periods before the next store the mirror drives VREP towards VDD and the off switch leaks about 130 nA into VHOLD. The leakage run now takes a second operating point with the reference awake, which the model uses while EN_BIAS is high, and reads 23.7% for the same fault (``signoff sim signoff/pomba.toml model --corner ff_hot`` on a patched copy).
+
+gm/ID sweep short of its last point
+   The model testbench swept the unit tail's gate 1 mV either side of the line voltage in 1 mV steps and read the current at both ends. At ss_cold, 70 C, with the leaky-switch fault planted, the sweep's last step fell short of its end in floating point, the read at the upper end failed, and the run gave no figure, so the fault counted as not caught. The sweep now runs 2 mV either side and reads 1 mV either side.
