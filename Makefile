@@ -57,7 +57,7 @@ unit:
 
 # the configurations run side by side, the macro's on most of the cores; SIGNOFF OPEN passes,
 # because what fails there stands in signoff/pending
-JOBS_pomba ?= 8
+JOBS_pomba ?= 7
 signoff: rtl layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@mkdir -p build; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
