@@ -1,7 +1,7 @@
 POMBA datasheet
 ===============
 
-POMBA is a duty-cycled bias generator for the tail and cascode gates of a pulse-radio receiver, delivered as a hard macro in SKY130 on a 1.8 V supply that it shares with the digital baseband. A trimmed 10 uA constant-gm reference wakes for 5 of every 128 pulse periods. In the last two of them a cascoded replica of the receiver's tail device carries the mirrored reference current, and the replica's gate voltage, less the buffer's offset, is stored on a 4 pF MIM capacitor (C_TAIL). Through the 123 periods of hold the buffer wakes at each EN pulse and drives the tail line VTAIL, and the cascode line VCASC is held directly on 1 pF. Both lines are referred to VSS. The average supply current is 9.78 uA at typical conditions, and the held tail current moves by less than 2% between refreshes.
+POMBA is a duty-cycled bias generator for the tail and cascode gates of a pulse-radio receiver, delivered as a hard macro in SKY130 on a 1.8 V supply that it shares with the digital baseband. A trimmed 10 uA constant-gm reference wakes for 5 of every 128 pulse periods. In the last two of them a cascoded replica of the receiver's tail device carries the mirrored reference current, and the replica's gate voltage, less the buffer's offset, is stored on a 4 pF MIM capacitor (C_TAIL). Through the 123 periods of hold the buffer wakes at each EN pulse and drives the tail line VTAIL, and the cascode line VCASC is held directly on 1 pF. Both lines are referred to VSS. The average supply current is 9.69 uA at typical conditions, and the held tail current moves by less than 2% between refreshes.
 
 The macro contains a beta-multiplier reference with a 4-bit trim, a cascode bias mirror, the hold cell (replica, sample switches with half-size dummies, C_TAIL, C_CASC and C_BIAS), a cascoded follower buffer, the gating switches with a precharge reservoir, and a sequencer synthesised onto sky130_fd_sc_hd cells.
 
@@ -149,10 +149,7 @@ The rows below are the specification's, followed by the project's own rows. Each
 
 The Netlist column names what was simulated. Extracted means that the hold cell and buffer were extracted from their layouts (Magic, capacitance only) and the reference, bias mirror, gating block and sequencer were simulated from their schematics with estimated wire loads. Schematic means schematics only, and model means the real-number model.
 
-The figures come from two runs:
-
-- Run A is ``make test`` on a clean clone of commit 6d49e7d.
-- Run B is ``signoff sim signoff/pomba.toml cycle --corner C`` at each corner and ``signoff sim signoff/pomba.toml powerup`` at commit b2b58b2, after the sequencer's last change, which run A's cycle and power-up runs predate.
+The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clone of commit 9560af6 with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -168,35 +165,35 @@ The figures come from two runs:
    * - ref_trimmed
      - reference current after trim, 27 C, 1.62 to 1.98 V
      - 9.5 to 10.5 uA
-     - 10.10 to 10.17 uA
-     - ff_hot, 1.98 V (highest)
+     - 10.01 to 10.09 uA
+     - ss_cold, 1.98 V (highest)
      - schematic
      - A
    * - ref_untrimmed
      - reference current at the middle code, 27 C
      - reported
-     - 7.72 to 13.12 uA
+     - 7.64 to 13.04 uA
      - ss_cold to ff_hot
      - schematic
      - A
    * - ref_drift
      - trimmed current span over 0 to 70 C
      - reported
-     - 26.96%
-     - ss_cold
+     - 27.04 to 27.10%
+     - every corner
      - schematic
      - A
    * - startup
      - reference within 1% of its current after EN_BIAS rises
      - 1.0 us
-     - 0.93 us
-     - ss_cold, 0 C
+     - 0.83 us
+     - ss_cold, 70 C
      - schematic
      - A
    * - store_error
      - held tail current just after STR falls, 30 mismatch samples
      - 1.5%
-     - 1.00%
+     - 1.01%
      - ss_cold, sample 30
      - extracted
      - A
@@ -210,21 +207,21 @@ The figures come from two runs:
    * - droop
      - held tail current droop over 64 us, 70 C
      - 2%
-     - 0.25%
+     - 0.22%
      - ss_cold
      - extracted
      - A
    * - droop_stretch
      - droop, stretch goal
      - 0.5%
-     - 0.25%
+     - 0.22%
      - ss_cold
      - extracted
      - A
    * - supply_step
      - tail current 50 ns after a 100 mV, 1 ns supply step, EN high
      - 1%
-     - 0.73%
+     - 0.72%
      - ss_cold, 70 C
      - extracted
      - A
@@ -238,86 +235,93 @@ The figures come from two runs:
    * - function_typical
      - whole macro, tail current at every EN, typical
      - 3.5%
-     - 1.24%
+     - 1.28%
      - tt
      - extracted
-     - B
+     - A
    * - function
      - whole macro, tail current at every EN
      - 3.5%
-     - 1.24%
-     - tt (ss_cold 0.81%, ff_hot 1.14%)
+     - 1.28%
+     - tt (ss_cold 0.84%, ff_hot 1.17%)
      - extracted
-     - B
+     - A
    * - supply_current
      - average supply current over a cycle, loads excluded
      - 10 uA
-     - 9.78 uA
+     - 9.69 uA
      - tt
      - extracted
-     - B
+     - A
    * - model_droop
      - model against transistors on droop, 70 C
      - 0.3 pp
-     - not yet run
-     -
-     - model
-     -
+     - 0.153 pp
+     - ss_cold
+     - model and extracted
+     - A
    * - logic_bench
      - sequencer testbench failures
      - 0
-     - not yet run
-     -
-     -
-     -
+     - 0
+     - source and netlist
+     - Icarus
+     - A
    * - logic_reset
      - sequencer outputs unknown after reset
      - 0
-     - not yet run
-     -
-     -
-     -
+     - 0
+     - source and netlist
+     - Icarus
+     - A
    * - flow_routing
      - sequencer detailed-route violations
      - 0
-     - not yet run
-     -
-     -
-     -
+     - 0
+     - routed
+     - OpenROAD
+     - A
    * - flow_setup
      - sequencer setup slack, slow corner, 5% derate
      - 0 ns
-     - not yet run
-     -
-     -
-     -
+     - 247.7 ns
+     - slow corner
+     - OpenROAD
+     - A
    * - flow_hold
      - sequencer hold slack, fast corner, 5% derate
      - 0 ns
-     - not yet run
-     -
-     -
-     -
+     - 0.246 ns
+     - fast corner
+     - OpenROAD
+     - A
    * - powerup_store
      - first EN after power-up, RST_N released 1 us after the ramp
      - 1.5%
-     - 0.11%
+     - 0.12%
      - ss_cold
      - extracted
-     - B
+     - A
    * - powerup_ready
      - READY after the first STR's fall
      - after
      - 249.7 ns after
      - ss_cold
      - extracted
-     - B
+     - A
    * - trimmed_samples
      - trimmed current of each of 30 mismatch samples
      - 9.5 to 10.5 uA
-     - 9.80 to 10.22 uA
-     - tt to ss_cold
+     - 9.75 to 10.24 uA
+     - ss_cold
      - schematic
+     - A
+   * - droop_model
+     - the model's droop over 64 us, 70 C
+     - 2%
+     - 0.065%
+     - ss_cold
+     - model
      - A
    * - hold_step
      - hold cell's step as the switches open (signoff/hold.toml)
@@ -334,17 +338,17 @@ The figures come from two runs:
      - extracted buffer
      - A
 
-A limit without a sign is a maximum, except for the phase margin and the slacks, which are minimums. The model, the sequencer's testbench and its OpenROAD flow are still being built, so their rows have no figure. Rows still open are listed in signoff/pending.
+A limit without a sign is a maximum, except for the phase margin and the slacks, which are minimums. The logic rows come from the sequencer's testbench and reset test in Icarus, on the RTL and on the synthesised netlist, and the flow rows from OpenROAD's own reports after routing at its slow and fast corners. Rows still open are listed in signoff/pending.
 
 Reported and stretch figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reference current at the middle code (8) spreads from 7.72 uA (ss_cold) to 13.12 uA (ff_hot) before trim, which the trim range covers (`Production trim`_). Once trimmed, the reference moves by up to 26.96% of its 27 C value over 0 to 70 C (ss_cold), rising with temperature, and the held tail current follows it. The droop at 70 C, 0.25% at worst, meets the 0.5% stretch goal as well as the 2% limit.
+The reference current at the middle code (8) spreads from 7.64 uA (ss_cold) to 13.04 uA (ff_hot) before trim, which the trim range covers (`Production trim`_). Once trimmed, the reference moves by 27.04 to 27.10% of its 27 C value over 0 to 70 C, rising with temperature, and the held tail current follows it. The droop at 70 C, 0.22% at worst, meets the 0.5% stretch goal as well as the 2% limit.
 
 Typical behaviour
 ~~~~~~~~~~~~~~~~~
 
-The plots below come from run C, which is ``make datasheet-runs`` followed by ``make datasheet-plots`` on the circuits of commit 37e0202. Each plot prints the command of its run at its foot. Run C's own figures at these conditions are 8.5 ns of wake-up, 0.046% of droop and 0.45% after the supply step.
+The plots below come from run C, which is ``make datasheet-runs`` followed by ``make datasheet-plots`` on the circuits of run A. Each plot prints the command of its run at its foot. Run C's own figures at these conditions are 8.6 ns of wake-up, 0.048% of droop and 0.45% after the supply step.
 
 .. figure:: trim.png
 
@@ -373,22 +377,22 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
    * - Quantity, tt, 1.8 V, 27 C
      - Estimate
-     - Relative to 10.12 uA
+     - Relative to 10.04 uA
    * - noise on VTAIL in hold, 15.6 kHz to 20 MHz
      - 57 uV rms
      -
-   * - tail current noise caused by VTAIL, at the tail's 42.0 uS
+   * - tail current noise caused by VTAIL, at the tail's 41.9 uS
      - 2.4 nA rms
      - 0.024%
    * - tail current noise with the load's own devices included
      - 4.4 nA rms
      - 0.043%
    * - store loop noise on VHOLD above 15.6 kHz, frozen at each refresh
-     - 181 uV rms
+     - 188 uV rms
      -
    * - cycle-to-cycle step of the held tail current from that noise
-     - 7.6 nA rms
-     - 0.075%
+     - 7.9 nA rms
+     - 0.079%
 
 The store's figure is integrated from 15.6 kHz to 1 GHz. The deck keeps ngspice's default sparse solver, because KLU breaks ``.noise``.
 
@@ -448,7 +452,7 @@ The code is chosen at 1.8 V and 27 C from ITEST, by tools/trim.py:
 4. Run ``python3 tools/trim.py readings.csv``. It prints the chosen code, for example ``trim code 9 (1001): 10.13 uA, +1.26% from 10 uA``, and exits with 0.
 5. Store the code for TRIM[3:0] and release TEST. READY rises after the first store.
 
-The script picks the code whose current is nearest 10 uA, and of two equally near the lower. It refuses the die, prints the reason followed by "no code chosen" and exits with 2 when a code is missing, read twice or unreadable, when a reading lies outside 2 to 50 uA (a sheet in amps or nanoamps, an open or a short), when the current does not rise with the code, or when the nearest code is more than 5% from 10 uA. In run C the process alone needs code 14 at ss_cold and code 2 at ff_hot, so the range keeps one to two codes in hand at each end for the reference's own mismatch. All 30 mismatch samples at each corner trim within 9.80 to 10.22 uA (row trimmed_samples).
+The script picks the code whose current is nearest 10 uA, and of two equally near the lower. It refuses the die, prints the reason followed by "no code chosen" and exits with 2 when a code is missing, read twice or unreadable, when a reading lies outside 2 to 50 uA (a sheet in amps or nanoamps, an open or a short), when the current does not rise with the code, or when the nearest code is more than 5% from 10 uA. In run C the process alone needs code 14 at ss_cold and code 2 at ff_hot, so the range keeps one to two codes in hand at each end for the reference's own mismatch. All 30 mismatch samples at each corner trim within 9.75 to 10.24 uA (row trimmed_samples, run A).
 
 Layout
 ------

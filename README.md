@@ -26,35 +26,41 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes how a receiver 
 
 ## Results
 
-The rows below are the specification's, with the project's own rows after them. Each figure is the worst over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) and the temperatures that the row runs. The hold cell and buffer are simulated from their extracted layouts (Magic, capacitance only), and the reference, bias mirror, gating block and sequencer from their schematics with estimated wire loads. Every core testbench first trims the reference at 1.8 V and 27 C, as production test does.
+The rows below are the specification's, with the project's own rows after them. Each figure is the worst over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) and the temperatures that the row runs. The hold cell and buffer are simulated from their extracted layouts (Magic, capacitance only), and the reference, bias mirror, gating block and sequencer from their schematics with estimated wire loads. Every core testbench first trims the reference at 1.8 V and 27 C, as production test does. The model's rows compare the real-number model, with its parameters from block runs at the same corner, with a transistor droop run on the same netlists.
 
-Run A is `make test` on a clean clone of commit 6d49e7d. Run B is `signoff sim signoff/pomba.toml cycle --corner C` and `signoff sim signoff/pomba.toml powerup` at commit b2b58b2, after the sequencer's last change, which run A's cycle and power-up runs predate.
+Run A is `.ci/run` (`make test`) on a clean clone of commit 9560af6 with an empty HOME. It ended with SIGNOFF PASS for all three configurations, every planted fault caught.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Reference current after trim, 27 C, 1.62 to 1.98 V | 9.5 to 10.5 uA | 10.10 to 10.17 uA | ff_hot, 1.98 V (highest) | schematic | A |
-| Reference current at the middle code, 27 C | reported | 7.72 to 13.12 uA | ss_cold to ff_hot | schematic | A |
-| Trimmed current span over 0 to 70 C | reported | 26.96% | ss_cold | schematic | A |
-| Reference start-up to within 1% | 1.0 us | 0.93 us | ss_cold, 0 C | schematic | A |
-| Held tail current just after STR falls, 30 mismatch samples | 1.5% | 1.00% | ss_cold, sample 30 | extracted hold and buffer | A |
+| Reference current after trim, 27 C, 1.62 to 1.98 V | 9.5 to 10.5 uA | 10.01 to 10.09 uA | ss_cold, 1.98 V (highest) | schematic | A |
+| Reference current at the middle code, 27 C | reported | 7.64 to 13.04 uA | ss_cold to ff_hot | schematic | A |
+| Trimmed current span over 0 to 70 C | reported | 27.04 to 27.10% | every corner | schematic | A |
+| Reference start-up to within 1% | 1.0 us | 0.83 us | ss_cold, 70 C | schematic | A |
+| Held tail current just after STR falls, 30 mismatch samples | 1.5% | 1.01% | ss_cold, sample 30 | extracted hold and buffer | A |
 | Tail current within 2% after EN rises | 15 ns | 10.9 ns | ss_cold, 70 C | extracted hold and buffer | A |
-| Held tail current droop over 64 us, 70 C | 2% | 0.25% | ss_cold | extracted hold and buffer | A |
-| Droop, stretch goal | 0.5% | 0.25% | ss_cold | extracted hold and buffer | A |
-| Tail current 50 ns after a 100 mV supply step | 1% | 0.73% | ss_cold, 70 C | extracted hold and buffer | A |
+| Held tail current droop over 64 us, 70 C | 2% | 0.22% | ss_cold | extracted hold and buffer | A |
+| Droop, stretch goal | 0.5% | 0.22% | ss_cold | extracted hold and buffer | A |
+| Tail current 50 ns after a 100 mV supply step | 1% | 0.72% | ss_cold, 70 C | extracted hold and buffer | A |
 | Phase margin of the follower and the store loop | 60 deg | 77.5 deg | ff_hot, 0 C | extracted hold and buffer | A |
-| Whole macro, tail current at every EN, typical | 3.5% | 1.24% | tt | extracted hold and buffer | B |
-| Whole macro, tail current at every EN | 3.5% | 1.24% | tt (ss_cold 0.81%, ff_hot 1.14%) | extracted hold and buffer | B |
-| Average supply current over a cycle, loads excluded | 10 uA | 9.78 uA | tt | extracted hold and buffer | B |
-| Model against transistors on droop, 70 C | 0.3 pp | not built | | | |
-| Sequencer bench failures and reset test | 0 | not built | | | |
-| Sequencer routing, setup and hold slack | 0 violations, no negative slack | not built | | | |
-| First EN after power-up, RST_N released 1 us after the ramp (own row) | 1.5% | 0.11% | ss_cold | extracted hold and buffer | B |
-| READY after the first STR's fall (own row) | after | 249.7 ns after | ss_cold | schematic sequencer | B |
-| Trimmed current of each of 30 mismatch samples (own row) | 9.5 to 10.5 uA | 9.80 to 10.22 uA | tt to ss_cold | schematic | A |
+| Whole macro, tail current at every EN, typical | 3.5% | 1.28% | tt | extracted hold and buffer | A |
+| Whole macro, tail current at every EN | 3.5% | 1.28% | tt (ss_cold 0.84%, ff_hot 1.17%) | extracted hold and buffer | A |
+| Average supply current over a cycle, loads excluded | 10 uA | 9.69 uA | tt | extracted hold and buffer | A |
+| Model against transistors on droop, 70 C | 0.3 pp | 0.153 pp | ss_cold | model, extracted hold and buffer | A |
+| Sequencer testbench failures | 0 | 0 | Icarus, source and synthesised netlist | logic | A |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus, source and synthesised netlist | logic | A |
+| Sequencer detailed-route violations | 0 | 0 | OpenROAD, slow and fast corners | routed sequencer | A |
+| Sequencer setup slack, 5% derate | 0 ns | 247.7 ns | slow corner | routed sequencer | A |
+| Sequencer hold slack, 5% derate | 0 ns | 0.246 ns | fast corner | routed sequencer | A |
+| First EN after power-up, RST_N released 1 us after the ramp (own row) | 1.5% | 0.12% | ss_cold | extracted hold and buffer | A |
+| READY after the first STR's fall (own row) | after | 249.7 ns after | ss_cold | extracted hold and buffer | A |
+| Trimmed current of each of 30 mismatch samples (own row) | 9.5 to 10.5 uA | 9.75 to 10.24 uA | ss_cold | schematic | A |
+| Model's droop over 64 us, 70 C (own row) | 2% | 0.065% | ss_cold | model | A |
 | Hold cell's step as the switches open (hold.toml) | 0.22 mV | 0.05 mV | ff_hot | extracted hold cell | A |
 | Buffer's output 50 ns after a 100 mV supply step (buffer.toml) | 2.2 mV | 1.60 mV | ss_cold, 70 C | extracted buffer | A |
 
-The hold cell and buffer pass DRC in Magic and KLayout with no error and match their schematics in netgen (run A). The moving nets of the hold cell couple 0.18 fF to VHOLD in total, printed by the store testbench from the extracted netlist. The open-dummy fault in tests/faults/ is caught by the hold cell's row. Rows still open are listed in signoff/pending, which `make test` prints.
+The hold cell and buffer pass DRC in Magic and KLayout with no error and match their schematics in netgen (run A). The moving nets of the hold cell couple 0.18 fF to VHOLD in total, printed by the store testbench from the extracted netlist. Four planted faults in tests/faults/ are caught in run A: the open dummy by the hold cell's row, the leaky sample switch by droop and by the model's droop, the reference without its start-up path by start-up, and the sequencer without break-before-make by its testbench. The one row still open, the trim range at two crossed corners outside CI, is listed in signoff/pending, which `make test` prints.
+
+Run A took 67 minutes (4025 s), against the 30 minutes that CI aims at. The macro's configuration is nearly all of it (3963 s): 90 store runs with mismatch come first, then the three whole-macro runs of 33 to 40 CPU minutes each, and the faults follow them (460 s). The rows' order sets the testbenches' order, so the whole-macro runs start about 25 minutes in.
 
 ## Use
 
@@ -62,18 +68,18 @@ Two commands set up and check everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables, the synthesised sequencer netlist and the hold cell and buffer layouts, then runs the whole-macro cycle testbench at typical and prints its figures (about 30 minutes on one core) |
+| `make` | builds the gm/ID tables, the synthesised sequencer netlist and the hold cell and buffer layouts, then runs the whole-macro cycle testbench at typical and prints its figures (about 30 to 40 minutes on one core) |
 | `make test` | runs the unit tests, prints signoff/pending, and runs `signoff run` on each configuration in signoff/ side by side, with each run's time |
 
-The project needs the sign-off tool `signoff`, which judges every row of the specification from the project's own testbenches, and ngspice, Yosys, Magic, netgen, KLayout and the SKY130 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` accepts while the design is being completed. `.ci/run` installs what CI needs and calls `make test`.
+The project needs the sign-off tool `signoff`, which judges every row of the specification from the project's own testbenches, and ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its flow scripts under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` accepts while the design is being completed. `.ci/run` installs what CI needs and calls `make test`.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/pomba.toml | models | every row of the specification, on the extracted hold cell and buffer and the schematics of the other blocks |
+| signoff/pomba.toml | models | every row of the specification, on the extracted hold cell and buffer and the schematics of the other blocks, the model against the transistors, the sequencer's testbench and flow, and the leaky-switch, start-up and break-before-make faults |
 | signoff/hold.toml | analog | DRC, LVS and extraction of the hold cell, its step as the switches open, and the open-dummy fault |
 | signoff/buffer.toml | analog | DRC, LVS and extraction of the buffer, and the follower's output step after a supply step |
 
-While designing, one testbench at one corner runs with `signoff sim signoff/pomba.toml BENCH --corner tt`, and `make crossed` runs the short testbenches at the corners that the specification's ranges allow beyond the three signed off (bench/crossed.toml). `make layout` draws the hold cell and buffer into build/layout/, and `make layout-plots` renders doc/hold.png and doc/buffer.png.
+While designing, one testbench at one corner runs with `signoff sim signoff/pomba.toml BENCH --corner tt`, and `make crossed` runs the short testbenches at the corners that the specification's ranges allow beyond the three signed off (bench/crossed.toml). `make logic` runs the sequencer's testbench and reset test, and `make flow` takes the sequencer through OpenROAD. `make layout` draws the hold cell and buffer into build/layout/, and `make layout-plots` renders doc/hold.png and doc/buffer.png. `make datasheet-runs` followed by `make datasheet-plots` makes the datasheet's plots.
 
 ## Repository
 
@@ -81,9 +87,11 @@ While designing, one testbench at one corner runs with `signoff sim signoff/pomb
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, and the tops pomba_core and pomba |
 | rtl/ | the sequencer in SystemVerilog and its synthesis script |
+| model/ | the real-number model of the analog core in SystemVerilog |
+| flow/ | the OpenROAD flow set-up and script for the sequencer |
 | layout/ | the Magic scripts that draw the hold cell and buffer from the kit's device generators |
-| bench/ | the ngspice testbenches, the receiver loads, the trim testbench and the crossed-corner configuration |
+| bench/ | the ngspice testbenches, the receiver loads, the trim and model testbenches, the sequencer's testbenches, and the crossed-corner and datasheet configurations |
 | tools/ | the production trim procedure, the gm/ID tables, the waveform measurements, the coupling report, the layout plot and the netlist converter |
 | signoff/ | the locked limits, the configurations and the pending list |
-| doc/ | the design review, the design notes and plots |
+| doc/ | the datasheet, the design review, the design notes and plots |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
