@@ -10,7 +10,7 @@ CROSSED_BENCHES := trim startup loop store wake step droop powerup
 DATASHEET_RUNS := trim.tt trim.ss_cold trim.ff_hot wake.tt droop.tt step.tt noise.tt
 DATASHEET_PLOTS := doc/trim.png doc/wake.png doc/droop.png doc/step.png
 
-.PHONY: all gmid rtl layout cycle logic logic-args flow test unit signoff crossed plots layout-plots datasheet-runs datasheet-plots clean
+.PHONY: all gmid rtl layout cycle logic logic-args flow test unit signoff crossed supply plots layout-plots datasheet-runs datasheet-plots clean
 
 all: gmid rtl cycle
 
@@ -85,6 +85,19 @@ signoff: rtl layout
 crossed: rtl layout
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 		$(SIGNOFF) sim bench/crossed.toml $$bench --corner $$corner --samples 0 | tee -a build/crossed.log; done; done
+
+# the macro's current block by block through a whole cycle, outside CI: the testbenches' 25 ns EN at three
+# corners, and wider ENs at typical
+SUPPLY_RUNS := 25.tt 25.ss_cold 25.ff_hot 50.tt 100.tt 230.tt
+supply: $(SUPPLY_RUNS:%=build/supply/%.log)
+
+build/supply/%.log: bench/supply.py bench/datasheet.toml $(wildcard ip/*.spice) build/rtl/sequencer.spice build/layout/hold.gds build/layout/buffer.gds
+	mkdir -p build/supply
+	TIMEFORMAT='cpu %U s user, %S s system, %R s wall'; \
+	{ time $(SIGNOFF) sim -j 1 --out build/supply/$* bench/datasheet.toml supply --corner $(patsubst .%,%,$(suffix $*)) \
+		--at en_width=$(basename $*) > $@.partial 2>&1; } 2>> $@.partial || { cat $@.partial; exit 1; }
+	mv $@.partial $@
+	cat $@
 
 plots: gmid
 	$(PYTHON) tools/gmid.py plot doc/gmid.png

@@ -218,3 +218,48 @@ The revised plan and the first-cut circuits were read for what breaks once the c
      - minor
      - The flow takes the project's own synthesised netlist (SYNTH_NETLIST_FILES). It still adds a clock tree of three clkbuf_16 and a tie cell, which the cycle run does not simulate.
      - flow_setup and flow_hold.
+
+Review of the plan after the specification
+------------------------------------------
+
+The plan's next steps (cost, a second held branch for the baseband OTAs, the whole macro drawn) were read against the specification, the landed circuits and the kit's model cards. The first draft gave the second branch a gated PMOS line with its own buffer and gating block, and the findings below are against that draft. The second branch and the drawn macro are not built yet, so the rows that cover Q1, Q2, Q4, Q5 and Q6 are still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A 40 um^2 pfet_01v8 source differs from its replica by 1.31 mV sigma (the pfet's matching constant is 5.86 mV um), 0.52 to 0.65% of current, so 3.4 sigma alone exceeds 1.5%. Sized for matching (about 130 um^2, L near 11 um) its gate lags about 12 ns, and a gated line would miss the 15 ns wake.
+     - serious
+     - The unit source is sized from the pfet constant, its gate and cascode lines are held directly, and the OTAs are duty-cycled by a series switch below each cascode.
+     - The second branch's store row (30 samples a corner) and its wake row with the loads' series switches, to be built with the branch.
+   * - Q2
+     - A replica diode-connected alone sits at its own gate voltage, 0.4 to 0.9 V from a receiver source's drain, which DIBL turns into 1.2 to 2.7% of current.
+     - serious
+     - A copy of the unit cascode under the replica, on a VCASCP_IN branch referred to VDDB, and a held VCASCP line for the receiver's cascodes.
+     - The second branch's store row; the store testbench prints the replica's and a load source's drain voltages, to be built with the branch.
+   * - Q3
+     - A class-A buffer for a gated PMOS line at the tail buffer's duty needs about 5.3 uA, and the line's recharge another 0.9 to 2.7 uA, against the branch's 3 uA.
+     - serious
+     - No buffer and no gating in the second branch, which costs only its mirror legs while the reference is awake. Supply current is measured block by block before either branch changes.
+     - supply_current and supply_current_wide; the block table of the datasheet, made by the supply testbench (make supply).
+   * - Q4
+     - From power-up the held source gate starts at VDDB, and a 4.5 uA sink slews 4.6 pF too slowly for the first store to settle, leaving over 20% of current when READY rises.
+     - serious
+     - A 10 uA replica (two unit sources), a preset of VBIASP during counts 123 to 125, and the first store from VDDB tested at ss_cold.
+     - The second branch's power-up row at ss_cold, to be built with the branch.
+   * - Q5
+     - With RST_N waiting for VDD alone, a VDDB that rises later leaves the first store with no current for a whole cycle while READY is high.
+     - moderate
+     - RST_N is held low until VDD and VDDB have both been in range for 1 us, and the power-up testbench ramps VDDB too.
+     - The power-up testbench with VDDB ramping after VDD, to be built with the branch.
+   * - Q6
+     - In the drawn assembly a 1.6 um metal5 strap carrying EN across C_TAIL couples about 12.6 fF and moves VHOLD 5.7 mV (2.6% of current) at every EN, which a wake row on the assembly would not see.
+     - moderate
+     - No moving strap crosses a held plate or line, the assembly's extraction is read for coupling to each held node, and the assembly's row is the store figure.
+     - The assembled macro's store row and the coupling report on its extraction, to be built with the drawn macro.
