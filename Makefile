@@ -10,7 +10,7 @@ CROSSED_BENCHES := trim startup loop store wake step droop powerup
 DATASHEET_RUNS := trim.tt trim.ss_cold trim.ff_hot wake.tt droop.tt step.tt noise.tt
 DATASHEET_PLOTS := doc/trim.png doc/wake.png doc/droop.png doc/step.png
 
-.PHONY: all gmid rtl layout cycle logic logic-args flow test unit signoff crossed supply plots layout-plots datasheet-runs datasheet-plots clean
+.PHONY: all gmid rtl layout cycle logic logic-args flow test unit signoff crossed supply supply-plot plots layout-plots datasheet-runs datasheet-plots clean
 
 all: gmid rtl cycle
 
@@ -98,6 +98,13 @@ build/supply/%.log: bench/supply.py bench/datasheet.toml $(wildcard ip/*.spice) 
 		--at en_width=$(basename $*) > $@.partial 2>&1; } 2>> $@.partial || { cat $@.partial; exit 1; }
 	mv $@.partial $@
 	cat $@
+
+# the curve against EN's width, and the block table that the datasheet gives
+supply-plot: doc/supply.png
+
+doc/supply.png: tools/supply_plot.py $(SUPPLY_RUNS:%=build/supply/%.log)
+	$(PYTHON) tools/supply_plot.py build/supply $@ > build/supply/table.rst
+	cat build/supply/table.rst
 
 plots: gmid
 	$(PYTHON) tools/gmid.py plot doc/gmid.png
