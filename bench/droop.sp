@@ -1,5 +1,7 @@
 droop testbench: a store, then 123 hold periods with EN, up to the next STR
 * gmin = 1e-15 comes from the configuration's spice options
+* at the default reltol of 1e-3 the held node drifts by several microvolts a period with nothing conducting onto it
+.option reltol=1e-4
 
 .include core.spice
 .include trim_search.spice

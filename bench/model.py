@@ -8,12 +8,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
+import spice_run
+from spice_run import BenchError
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
-
-# VHOLD falls by this much below the held voltage and returns, so that the follower slews
-SLEW_STEP = 0.3
 
 # the reference's gate with the reference awake in hold lies this close to its value in the store
 REFERENCE_GATE_SPREAD = 0.05
@@ -139,42 +141,46 @@ ven en_n 0 pulse({{vsup}} 0 300n 1n 1n 24n 500n)
 """
 
 # pulse ends are read 0.5 ns before EN's 50% fall, as the droop measurement reads them
+# the waveform gives the transistors' wake-up, so the run is stepped as finely as the wake testbench
 WAKE = HEADER + SEQUENCE + """\
 .control
 alterparam trim_code = {code}
 reset
-save v(vdd) v(str) v(en) v(vtail) v(vcasc) v(xcore.vhold) v(xcore.xgating.share) i(vtail)
-tran 1n 3.4u 0 5n
+save v(vdd) v(str) v(en) v(vtail) v(vcasc) v(xcore.vhold) i(vtail)
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 3.4u 0 0.2n
 let half = v(vdd)[0]/2
 meas tran str_fall when v(str)=$&half fall=1
 meas tran on_fall when v(en)=$&half fall=1 td=$&str_fall
 let on_end = on_fall - 0.5n
 let woken_start = on_fall + 400n
-meas tran woken_rise when v(en)=$&half rise=1 td=$&woken_start
 meas tran woken_fall when v(en)=$&half fall=1 td=$&woken_start
 let woken_end = woken_fall - 0.5n
-meas tran share_fall when v(xcore.xgating.share)=$&half fall=1 td=$&woken_start
 meas tran line_on find v(vtail) at=$&on_end
 meas tran hold_on find v(xcore.vhold) at=$&on_end
 meas tran cascode_on find v(vcasc) at=$&on_end
 meas tran current_on find i(vtail) at=$&on_end
 meas tran current_woken find i(vtail) at=$&woken_end
-meas tran precharge find v(vtail) at=$&share_fall
 let follower_offset_mv = 1e3*(line_on - hold_on)
 let wake_current_ppm = 1e6*(current_woken/current_on - 1)
-let precharge_ns = 1e9*(share_fall - woken_rise)
 echo "line_on_v = $&line_on"
 echo "hold_on_v = $&hold_on"
 echo "cascode_on_v = $&cascode_on"
 echo "follower_offset_mv = $&follower_offset_mv"
 echo "wake_current_ppm = $&wake_current_ppm"
-echo "precharge_v = $&precharge"
-echo "precharge_ns = $&precharge_ns"
+let en = v(en)
+let str = v(str)
+let i_tail = i(vtail)
+wrdata transistor_wake en str i_tail
 .endc
 .end
 """
 
+# reltol as in the droop testbench, which the default of 1e-3 leaves drifting by several microvolts a period
 DROOP = HEADER + SEQUENCE + """\
+.option reltol=1e-4
+
 .control
 alterparam trim_code = {code}
 reset
@@ -190,22 +196,26 @@ wrdata transistor_droop en str i_tail
 .end
 """
 
-# buffer and gating with EN high into two receiver loads, VHOLD from a source; a unit tail alone for gm/ID
-FOLLOWER = HEADER + """\
+# buffer and gating woken by EN into two receiver loads, the held nodes from sources; a unit tail alone for gm/ID
+# EN and BUF_EN come through kit cells, as in the core's testbenches. The second EN is the one fitted, because the
+# first starts from the operating point, whose idle buffer wakes more than a nanosecond later than after a period of hold.
+EDGE = HEADER + """\
 .include {root}/bench/load.spice
 
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vcm cm 0 {{vdd - 0.25}}
 rcm cm vcm 10k
-xhigh 0 0 0 vdd vdd high sky130_fd_sc_hd__inv_2
 
-vhold hold_source 0 dc {held} ac 1 pwl(0 {held} 1u {held} 1.001u {low} 1.5u {low} 1.501u {held})
-rhold hold_source vhold 1k
+ven en_n 0 pulse({{vdd}} 0 20n 1n 1n 24n 500n)
+xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+xbuf_en en 0 0 0 vdd vdd buf_en sky130_fd_sc_hd__or2_2
+
+vhold vhold 0 {held}
 vbias vbn 0 {bias}
 vcascode vcasc 0 {cascode}
-xbuffer vdd 0 high vhold vbuf vbn vbuf buffer
-xgating vdd 0 high vbuf vtail gating
+xbuffer vdd 0 buf_en vhold vbuf vbn vbuf buffer
+xgating vdd 0 en vbuf vtail gating
 xload1 vddl 0 vtail vcasc vcm tail1_source receiver_load
 vtail tail1_source 0 0
 xload2 vddl 0 vtail vcasc vcm 0 receiver_load
@@ -218,17 +228,15 @@ xunit vddl 0 gate vcasc vcm unit_source receiver_load
 vunit unit_source 0 0
 
 .control
-ac dec 40 1meg 10g
-let gain_db = db(v(vtail)) - db(v(vtail)[0])
-meas ac bandwidth when gain_db=-3 fall=1
-let bandwidth_mhz = bandwidth/1e6
-echo "bandwidth_mhz = $&bandwidth_mhz"
-
-tran 0.05n 1.7u 0 0.2n
-let slope = deriv(v(vtail))
-meas tran slew max slope from=1.5u to=1.6u
-let slew_rate_v_per_us = slew/1e6
-echo "slew_rate_v_per_us = $&slew_rate_v_per_us"
+save v(en) v(xgating.share) v(vtail) i(vtail) i(vunit)
+set wr_singlescale
+set wr_vecnames
+tran 0.01n 550n 0 0.05n
+let en = v(en)
+let share = v(xgating.share)
+let line = v(vtail)
+let i_tail = i(vtail)
+wrdata edge en share line i_tail
 
 * the sweep runs past both measured points, because its last step can fall short of its end
 dc vgate {line_start} {line_stop} 1m
@@ -243,31 +251,106 @@ echo "tail_current_ua = $&tail_current_ua"
 .end
 """
 
+# a swing of the line counts once it leaves its final value by this fraction of its largest excursion after the share
+SWING_FRACTION = 0.05
 
-class BenchError(Exception):
-    pass
+# the line's settling is fitted where it lies between these fractions of its excursion
+SETTLING_BAND = (0.03, 0.3)
 
+# the tail is fitted where the line lies within this fraction of its excursion, where its last 2% of current is decided
+TAIL_FIT_FRACTION = 0.1
 
-def figures(log, names):
-    """{name: value} from the "name = value" lines of a run, each wanted name exactly once."""
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", log):
-        if name not in names:
-            continue
-        if name in found:
-            raise BenchError(f"{name} was printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise BenchError(f"{name} read {value!r}, not a number") from None
-        if not math.isfinite(found[name]):
-            raise BenchError(f"{name} read {value!r}, not a finite number")
-    if missing := [name for name in names if name not in found]:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return found
+# the pulse must end this many of the line's time constants after its excursion, or its end is no final value
+SETTLED_TIME_CONSTANTS = 5
+
+# the tail's lag is searched on this grid, in ns, and the fit resamples the edge at 10 ps
+TAIL_LAGS_NS = numpy.arange(0.05, 5.0001, 0.05)
+FIT_STEP = 10e-12
 
 
-def parameters(store, leak, wake, follower):
+def edge_times(waves):
+    """The last whole EN pulse's rise and end, and the share's fall inside it."""
+    time = waves["time"]
+    whole = measure.pulses(time, waves["en"])
+    if not whole:
+        raise BenchError("no whole EN pulse in the edge run")
+    rise, end = whole[-1]
+    shares = [fall for fall in measure.edges(time, waves["share"], rising=False) if rise < fall < end]
+    if not shares:
+        raise BenchError("the share does not end inside the EN pulse")
+    return rise, end, shares[0]
+
+
+def line_settling(waves):
+    """The line at the share's end, its excursion after it, when it starts to settle from there and with what time constant.
+
+    The excursion is the farthest point of the line's last swing to one side of its final value, after the share. The settling
+    starts where the exponential fitted to its approach meets the excursion, which is how late the buffer takes the line over.
+    """
+    time, line = waves["time"], waves["line"]
+    rise, end, share_fall = edge_times(waves)
+    final = measure.sample(time, line, end)
+    after = numpy.flatnonzero((time >= share_fall) & (time <= end))
+    away = line[after] - final
+    swing = after[numpy.abs(away) > SWING_FRACTION * numpy.max(numpy.abs(away))]
+    sides = numpy.flatnonzero(numpy.diff(numpy.sign(line[swing] - final)))
+    last = swing[sides[-1] + 1:] if len(sides) else after
+    peak = last[numpy.argmax(numpy.abs(line[last] - final))]
+    excursion = line[peak] - final
+    error = numpy.abs(line - final)
+    low, high = SETTLING_BAND
+    band = (time >= time[peak]) & (time <= end) & (error >= low * abs(excursion)) & (error <= high * abs(excursion))
+    if numpy.count_nonzero(band) < 5:
+        raise BenchError(f"the line does not settle from its {excursion * 1e3:.3g} mV excursion before the pulse ends")
+    slope, intercept = numpy.polyfit(time[band], numpy.log(error[band]), 1)
+    if not slope < 0:
+        raise BenchError("the line moves away from its final value after its excursion")
+    if end - time[peak] < SETTLED_TIME_CONSTANTS / -slope:
+        raise BenchError(f"the line still settles with {-1e9 / slope:.3g} ns as the pulse ends")
+    recovery = max((math.log(abs(excursion)) - intercept) / slope, time[peak])
+    return {"precharge_v": measure.sample(time, line, share_fall), "precharge_ns": (share_fall - rise) * 1e9,
+            "excursion_mv": excursion * 1e3, "excursion_ns": (time[peak] - rise) * 1e9, "recovery_ns": (recovery - rise) * 1e9,
+            "line_time_constant_ns": -1e9 / slope}
+
+
+def lagged(values, lag, step):
+    """values through a first-order lag, sample by sample, as the model steps it."""
+    decay = math.exp(-step / lag)
+    out = numpy.empty_like(values)
+    out[0] = values[0]
+    for index in range(1, len(values)):
+        out[index] = values[index] + (out[index - 1] - values[index]) * decay
+    return out
+
+
+def tail_response(waves, gm_id_per_v, settling):
+    """Lag of the tail's channel behind its gate and the channel charge per volt that its source carries.
+
+    The model gives the current as the unit tail's at the lagged gate voltage, plus that charge's flow through the source.
+    """
+    rise, end, _ = edge_times(waves)
+    time = numpy.arange(rise, end, FIT_STEP)
+    line = numpy.interp(time, waves["time"], waves["line"])
+    current = numpy.interp(time, waves["time"], waves["i_tail"])
+    near = numpy.abs(line - line[-1]) <= TAIL_FIT_FRACTION * abs(settling["excursion_mv"]) * 1e-3
+    fitted = (time >= rise + settling["excursion_ns"] * 1e-9) & near
+    if numpy.count_nonzero(fitted) < 10:
+        raise BenchError("the line comes near its final value too late to fit the tail")
+    best = None
+    for lag_ns in TAIL_LAGS_NS:
+        gate = lagged(line, lag_ns * 1e-9, FIT_STEP)
+        flow = (line - gate) / (lag_ns * 1e-9)
+        rest = current - current[-1] * numpy.exp(gm_id_per_v * (gate - line[-1]))
+        charge = numpy.sum(rest[fitted] * flow[fitted]) / numpy.sum(flow[fitted] ** 2)
+        error = numpy.sum((rest[fitted] - charge * flow[fitted]) ** 2)
+        if best is None or error < best[0]:
+            best = (error, lag_ns, charge)
+    if best[1] in (TAIL_LAGS_NS[0], TAIL_LAGS_NS[-1]):
+        raise BenchError(f"the tail's lag fits best at {best[1]:.3g} ns, the end of the range searched")
+    return {"tail_lag_ns": best[1], "tail_charge_pf": best[2] * 1e12}
+
+
+def parameters(store, leak, wake, edge, settling, response):
     """The model's parameters from the figures of the block runs."""
     return {
         "c_hold_pf": leak["c_hold_pf"],
@@ -277,20 +360,28 @@ def parameters(store, leak, wake, follower):
         "injection_charge_fc": store["injection_uv"] * leak["c_hold_pf"] * 1e-3,
         "store_voltage_v": store["store_voltage_v"],
         "mirror_current_ua": store["mirror_current_ua"],
-        "gm_id_per_v": follower["gm_id_per_v"],
+        "gm_id_per_v": edge["gm_id_per_v"],
         "line_voltage_v": wake["line_on_v"],
-        "tail_current_ua": follower["tail_current_ua"],
+        "tail_current_ua": edge["tail_current_ua"],
         "follower_offset_mv": wake["follower_offset_mv"],
         # the woken EN's current against the first one's, as a gate voltage through the unit tail's gm/ID
-        "wake_offset_uv": 1e6 * math.log1p(wake["wake_current_ppm"] * 1e-6) / follower["gm_id_per_v"],
-        "precharge_v": wake["precharge_v"],
-        "precharge_ns": wake["precharge_ns"],
-        "slew_rate_v_per_us": follower["slew_rate_v_per_us"],
-        "bandwidth_mhz": follower["bandwidth_mhz"],
+        "wake_offset_uv": 1e6 * math.log1p(wake["wake_current_ppm"] * 1e-6) / edge["gm_id_per_v"],
+        "precharge_v": settling["precharge_v"],
+        "precharge_ns": settling["precharge_ns"],
+        "excursion_mv": settling["excursion_mv"],
+        "excursion_ns": settling["excursion_ns"],
+        "recovery_ns": settling["recovery_ns"],
+        "line_time_constant_ns": settling["line_time_constant_ns"],
+        "tail_lag_ns": response["tail_lag_ns"],
+        "tail_charge_pf": response["tail_charge_pf"],
     }
 
 
 def droop_error_pp(model, transistor):
+    return abs(model - transistor)
+
+
+def wake_error_ns(model, transistor):
     return abs(model - transistor)
 
 
@@ -300,15 +391,9 @@ def deck(template, title, **values):
 
 
 def simulate(name, text, names=()):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
-        raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    log = spice_run.run(name, text)
     try:
-        return figures(done.stdout, names)
+        return spice_run.figures(log, names)
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from None
 
@@ -345,18 +430,21 @@ def main():
         raise BenchError(f"the reference did not start in the leakage run: its gate is at {leak['awake_reference_gate_v']:.4g} V, "
                          f"{store['reference_gate_v']:.4g} V in the store")
     wake = simulate("wake", deck(WAKE, "model wake: the core through a store, an EN with the buffer on and one that wakes it", code=code),
-                    ["line_on_v", "hold_on_v", "cascode_on_v", "follower_offset_mv", "wake_current_ppm", "precharge_v", "precharge_ns"])
+                    ["line_on_v", "hold_on_v", "cascode_on_v", "follower_offset_mv", "wake_current_ppm"])
     line = wake["line_on_v"]
-    follower = simulate("follower", deck(FOLLOWER, "model follower: buffer and gating into the receiver loads, and a unit tail",
-                                         held=wake["hold_on_v"], low=wake["hold_on_v"] - SLEW_STEP, bias=store["bias_voltage_v"],
-                                         cascode=wake["cascode_on_v"], line=line, line_low=line - 1e-3, line_high=line + 1e-3,
-                                         line_start=line - 2e-3, line_stop=line + 2e-3),
-                        ["bandwidth_mhz", "slew_rate_v_per_us", "gm_id_per_v", "tail_current_ua"])
+    edge = simulate("edge", deck(EDGE, "model edge: buffer and gating woken by EN into the receiver loads, and a unit tail",
+                                 held=wake["hold_on_v"], bias=store["bias_voltage_v"], cascode=wake["cascode_on_v"], line=line,
+                                 line_low=line - 1e-3, line_high=line + 1e-3, line_start=line - 2e-3, line_stop=line + 2e-3),
+                    ["gm_id_per_v", "tail_current_ua"])
     simulate("transistor_droop", deck(DROOP, "model droop run: the core through a store and 123 hold periods", code=code))
 
-    values = parameters(store, leak, wake, follower)
     try:
+        edge_waves = measure.read(folder / "edge")
+        settling = line_settling(edge_waves)
+        response = tail_response(edge_waves, edge["gm_id_per_v"], settling)
+        values = parameters(store, leak, wake, edge, settling, response)
         transistor = measure.droop(measure.read(folder / "transistor_droop"))
+        transistor_wake = measure.wake(measure.read(folder / "transistor_wake"))
         waves = measure.read(run_model(folder, values))
         model = measure.droop(waves)
         refresh = measure.store(waves)
@@ -371,7 +459,9 @@ def main():
     print(f"droop_pct = {model['droop_pct']:.5g}")
     print(f"droop_error_pp = {droop_error_pp(model['droop_pct'], transistor['droop_pct']):.5g}")
     print(f"refresh_error_pct = {refresh['error_pct']:.4g}")
+    print(f"transistor_wake_ns = {transistor_wake['settle_ns']:.4g}")
     print(f"wake_settle_ns = {wake_up['settle_ns']:.4g}")
+    print(f"wake_error_ns = {wake_error_ns(wake_up['settle_ns'], transistor_wake['settle_ns']):.4g}")
 
 
 if __name__ == "__main__":

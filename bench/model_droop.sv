@@ -53,7 +53,7 @@ module model_droop;
             $fatal(1, "model_droop: cannot write %s", path);
         $fdisplay(file, "time en str i_tail vhold i_mrep");
         forever begin
-            #0.5 $fdisplay(file, "%.4e %0d %0d %.9e %.9e %.9e", $realtime * 1e-9, en, str, tail_current, held_voltage,
+            #0.5 $fdisplay(file, "%.8e %0d %0d %.9e %.9e %.9e", $realtime * 1e-9, en, str, tail_current, held_voltage,
                            model.replica(held_voltage));
             if ($realtime >= 65800.0) begin
                 $fclose(file);

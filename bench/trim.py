@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import spice_run
+from spice_run import BenchError
+
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27
@@ -71,10 +74,6 @@ echo "reading {label} $&iref"
 """
 
 
-class BenchError(Exception):
-    pass
-
-
 def deck(points):
     """points: (label, code, vdd, temp)."""
     lines = [f"trim sweep", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -107,13 +106,7 @@ def drift_pct(currents, at_27):
 
 
 def simulate(name, points):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text(deck(points))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    return readings(done.stdout, [label for label, *_ in points])
+    return readings(spice_run.run(name, deck(points)), [label for label, *_ in points])
 
 
 def main():

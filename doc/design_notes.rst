@@ -67,7 +67,67 @@ First store still slewing in the wake window
    The wake testbench first judged an EN inside the store window that follows power-up, when VHOLD was still slewing from 0 V, and read 19 to 21 ns. The testbench now sets the held nodes with a first store and judges a second wake window, as in a running macro.
 
 Held nodes drifted at the default tolerance
-   In the droop run at ss_cold, 70 C (extracted hold cell and buffer) VHOLD rose 6.5 uV every period through hold, and VBN and VCASC rose with it, although nothing conducts onto them. The drift is numerical. The same deck run to 12 us with reltol = 1e-4 drifts 0.25 uV a period, and with reltol = 1e-5 it does not drift. The drift makes about 0.16 percentage points of the 0.25% droop figure at ss_cold (``signoff sim signoff/pomba.toml droop --corner ss_cold``), and the first EN's offset makes the rest. The 12 us run at reltol = 1e-4 took 1.8 CPU minutes against 2.7 for the whole 65.8 us run at the default, so the droop testbench still runs at the default tolerance, and its figure overstates the droop.
+   In the droop run at the default reltol of 1e-3 (ss_cold, 70 C, extracted hold cell and buffer) VHOLD rose about 5 uV every period through hold, and VBN and VCASC rose with it, although nothing conducts onto them. The drift is numerical, and it raised the droop figure from 0.074% to 0.217%. The droop testbench and the model testbench's transistor droop run now set reltol = 1e-4 in their decks. The table compares the default, the chosen tolerance, 1e-5 and a reference at 1e-6. Each row is one ``signoff sim`` run at that corner and 70 C with ``-j 1``, from a scratch configuration whose copy of bench/droop.sp sets the tolerance and also writes VHOLD out, extracted. Drift is the slope of a straight line through the values at the end of each EN in hold, with the first EN after the store left out. CPU time is the user time of the whole run on one core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - reltol
+        - Tail current drift
+        - VHOLD drift
+        - Droop
+        - CPU time
+      * - ss_cold
+        - 1e-3
+        - +11.55 ppm a period
+        - +5.11 uV a period
+        - 0.2174%
+        - 2.0 min
+      * - ss_cold
+        - 1e-4
+        - -0.73 ppm a period
+        - +0.11 uV a period
+        - 0.0744%
+        - 4.4 min
+      * - ss_cold
+        - 1e-5
+        - -0.89 ppm a period
+        - -0.01 uV a period
+        - 0.0733%
+        - 8.3 min
+      * - ss_cold
+        - 1e-6
+        - -0.74 ppm a period
+        - -0.05 uV a period
+        - 0.0744%
+        - 17.5 min
+      * - ff_hot
+        - 1e-3
+        - +4.91 ppm a period
+        - +2.06 uV a period
+        - 0.1417%
+        - 2.6 min
+      * - ff_hot
+        - 1e-4
+        - -0.72 ppm a period
+        - -0.04 uV a period
+        - 0.0632%
+        - 5.0 min
+      * - ff_hot
+        - 1e-5
+        - -0.66 ppm a period
+        - -0.06 uV a period
+        - 0.0660%
+        - 9.8 min
+      * - ff_hot
+        - 1e-6
+        - -0.60 ppm a period
+        - -0.07 uV a period
+        - 0.0663%
+        - 20.5 min
+
+   At reltol = 1e-4 the tail current's slope lies within 0.12 ppm a period of the reference's, which is 0.0015% over the hold, and the droop figure within 0.0031 pp of it at ff_hot and 0.0001 pp at ss_cold. At tt the droop testbench reads 0.0575% at 1e-4 (``signoff sim signoff/pomba.toml droop --corner tt --at temp=70 -j 1``, 5.8 CPU minutes) against 0.0615% at 1e-6 (21.8 CPU minutes), with slopes 0.18 ppm a period apart, so the difference stays under a tenth of the figure at every corner. The slope of about -0.7 ppm a period remains at every tolerance from 1e-4 down, so it belongs to the circuit. VHOLD itself at ss_cold still rises 0.17 uV a period faster than in the reference run, but the tail current, which the figure reads, does not follow it. A tolerance of 1e-5 would take 8 to 10 CPU minutes for no closer figure.
 
 Store order and trim
 --------------------
@@ -200,9 +260,11 @@ Buffer plot older than its layout
 Model
 -----
 
-The real-number model (model/pomba_model.sv) integrates the held node through the store as C_hold dV/dt = I_mirror - I_replica(V), adds the injected charge as the switches open, and through hold moves the node by its leakage over C_hold, with one leakage for the reference asleep and one for it awake. Each EN brings the line to the precharge level, and the follower then moves it at its slew rate and bandwidth. An EN that wakes the buffer carries the wake offset, and the first EN after a store, with the buffer already on, does not. The tail current is the unit tail's at the line voltage through its gm/ID. The model testbench (bench/model.py) takes every parameter from block runs at the run's own corner and compares the model's droop with a transistor droop run.
+The real-number model (model/pomba_model.sv) integrates the held node through the store as C_hold dV/dt = I_mirror - I_replica(V), adds the injected charge as the switches open, and through hold moves the node by its leakage over C_hold, with one leakage for the reference asleep and one for it awake. An EN that wakes the buffer carries the wake offset, and the first EN after a store, with the buffer already on, does not. At each EN the share brings the line to the precharge level, the line then moves on to its excursion and waits there until the buffer takes it over, and from then on settles exponentially. The load tail's channel follows the line through a first-order lag, and its current is the unit tail's at the lagged gate voltage through its gm/ID, plus the channel charge that flows through its source while the channel fills.
 
-The droop figures below come from ``signoff sim signoff/pomba.toml model --corner C`` at 70 C, with the hold cell and buffer extracted. At ss_cold the difference is the transistor run's numerical drift (Held nodes drifted at the default tolerance), and the ff_hot run's held tail current rises through hold in the same way. The model's wake-up (4 to 6 ns at 70 C) is shorter than the transistors' (10.9 ns at ss_cold, 70 C in the README's results), because it leaves out the buffer's start and the load tail's channel lag. No row judges it.
+The model testbench (bench/model.py) takes every parameter from block runs at the run's own corner and temperature. The line's shape and the tail's lag and charge come from the second of two EN pulses through the kit's cells into the buffer, the gating block and two receiver loads, with the held nodes on sources. The testbench compares the model's droop with a transistor droop run and its wake-up with a transistor wake run of the whole core, both made in the same bench run and measured as the droop and wake testbenches measure them.
+
+The figures below come from ``signoff sim signoff/pomba.toml model --corner C --at temp=70 -j 1 --out build/model_C``, with the hold cell and buffer extracted. The model's wake-up is the slowest of its EN pulses, and the transistors' the slower of the first EN after the store and the next one.
 
 .. list-table::
    :header-rows: 1
@@ -211,18 +273,39 @@ The droop figures below come from ``signoff sim signoff/pomba.toml model --corne
      - Model droop
      - Transistor droop
      - Difference
+     - Model wake-up
+     - Transistor wake-up
+     - Difference
    * - tt
-     - 0.0466%
-     - 0.0463%
-     - 0.0003 pp
+     - 0.0621%
+     - 0.0575%
+     - 0.0047 pp
+     - 10.28 ns
+     - 9.50 ns
+     - 0.78 ns
    * - ss_cold
-     - 0.086%
-     - 0.252%
-     - 0.166 pp
+     - 0.0746%
+     - 0.0744%
+     - 0.0003 pp
+     - 11.28 ns
+     - 10.93 ns
+     - 0.35 ns
    * - ff_hot
-     - 0.059%
-     - 0.140%
-     - 0.081 pp
+     - 0.0670%
+     - 0.0632%
+     - 0.0038 pp
+     - 8.82 ns
+     - 8.32 ns
+     - 0.50 ns
+
+Wake-up half the transistors'
+   The first model brought the line to the precharge level and let the follower settle it at the bandwidth and slew rate of a run with the buffer always enabled, and gave the tail the current of its gate voltage at once. It woke in 6 ns at ss_cold, 70 C against 10.9 ns for the transistors. An EN edge into the buffer, gating block and loads shows why. After the share ends the line swings 48 to 52 mV below its final value (ss_cold and tt), or at ff_hot overshoots by 120 mV and then swings 48 mV below, and it settles from there with 0.8 to 1.7 ns, slower than the enabled follower's bandwidth suggests. At ss_cold the load tail's current at its source runs 18% above its final value 6.6 ns after EN's rise, while its gate is still 24 mV below its own, because the charge that fills its 10 um channel flows in through the source. A lag of the current alone could only approach from below. The model now takes the line's excursion, recovery and time constant and the tail's lag and channel charge from that edge (``signoff sim signoff/pomba.toml model --corner C --at temp=70 -j 1``, extracted).
+
+Edge fitted from the operating point
+   The first fit used the only EN of an edge run that started from the operating point, and fitted the tail over the whole settling. That EN's line stayed at its excursion about 1 ns longer than after a period of hold, and the large early deviations set the tail's lag and charge (1.25 ns and 0.23 pF at ss_cold, 70 C), so the model woke in 12.7 ns against 10.9 ns. The edge run now has two EN pulses 500 ns apart and fits the second, which settles within 0.01 ns of the core's woken EN. The model holds the line at its excursion until the buffer takes it over, and the tail is fitted only where the line lies within a tenth of its excursion, where the last 2% of current is decided. At ss_cold this gives 1.05 ns and 0.18 pF, and the model reads 11.3 ns.
+
+Excursion taken before the last swing
+   At ff_hot, 70 C the largest deviation after the share was the 120 mV overshoot at its end, and the fitted time constant mixed the line's fall through its final value with its recovery (2.8 ns), so the model woke in 6.3 ns against 8.3 ns. The excursion is now the farthest point of the line's last swing to one side of its final value, and the model reads 8.8 ns.
 
 Wake offset read from the line voltage
    The wake offset was first the difference of VTAIL between the ends of the first EN after the store and the next one, 248 uV at ff_hot, 70 C, which the unit tail's gm/ID of 3.48 turns into 0.086% of current. The transistor run's currents differ by 0.059%, because the load tail's current is still settling at the end of a pulse (about 0.01% a nanosecond at ss_cold, 70 C) and does not follow the line's voltage of that moment. The offset is now the ratio of the two pulse-end currents, turned into gate voltage through gm/ID.

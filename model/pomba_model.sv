@@ -10,9 +10,8 @@ module pomba_model (
 );
 
     localparam real STEP_NS = 0.1;
-    localparam real PI = 3.141592653589793;
 
-    // a buffer enabled for fewer time constants than this before EN rises is woken by that EN
+    // a buffer enabled for fewer line time constants than this before EN rises is woken by that EN
     localparam real AWAKE_TIME_CONSTANTS = 10.0;
 
     // block parameters, in the units of their names
@@ -20,13 +19,14 @@ module pomba_model (
     real store_voltage_v, mirror_current_ua;
     real gm_id_per_v, line_voltage_v, tail_current_ua;
     real follower_offset_mv, wake_offset_uv;
-    real precharge_v, precharge_ns, slew_rate_v_per_us, bandwidth_mhz;
+    real precharge_v, precharge_ns, excursion_mv, excursion_ns, recovery_ns, line_time_constant_ns;
+    real tail_lag_ns, tail_charge_pf;
 
     // the same parameters in SI units
     real c_hold, leak_current, leak_awake_current, injection_charge, mirror_current, unit_current;
-    real follower_offset, wake_offset, slew_rate, time_constant;
+    real follower_offset, wake_offset, excursion, tail_lag, tail_charge;
 
-    real held, line, awake, enabled, step;
+    real held, line, target, gate, awake, enabled, en_rise, step;
     logic woken, en_last, str_last;
 
     function automatic real required(input string name);
@@ -57,6 +57,10 @@ module pomba_model (
         return mirror_current * $exp(gm_id_per_v * (hold - store_voltage_v));
     endfunction
 
+    // the line's phases are timed from EN's edge itself, which falls between the model's steps
+    always @(posedge en)
+        en_rise = $realtime;
+
     initial begin
         c_hold_pf = positive("c_hold_pf");
         leak_current_fa = required("leak_current_fa");
@@ -71,8 +75,16 @@ module pomba_model (
         wake_offset_uv = required("wake_offset_uv");
         precharge_v = required("precharge_v");
         precharge_ns = positive("precharge_ns");
-        slew_rate_v_per_us = positive("slew_rate_v_per_us");
-        bandwidth_mhz = positive("bandwidth_mhz");
+        excursion_mv = required("excursion_mv");
+        excursion_ns = positive("excursion_ns");
+        recovery_ns = positive("recovery_ns");
+        line_time_constant_ns = positive("line_time_constant_ns");
+        tail_lag_ns = positive("tail_lag_ns");
+        tail_charge_pf = required("tail_charge_pf");
+        if (excursion_ns < precharge_ns)
+            $fatal(1, "pomba_model: the excursion at %g ns comes before the share ends at %g ns", excursion_ns, precharge_ns);
+        if (recovery_ns < excursion_ns)
+            $fatal(1, "pomba_model: the recovery at %g ns comes before the excursion at %g ns", recovery_ns, excursion_ns);
 
         c_hold = c_hold_pf * 1e-12;
         leak_current = leak_current_fa * 1e-15;
@@ -82,13 +94,16 @@ module pomba_model (
         unit_current = tail_current_ua * 1e-6;
         follower_offset = follower_offset_mv * 1e-3;
         wake_offset = wake_offset_uv * 1e-6;
-        slew_rate = slew_rate_v_per_us * 1e6;
-        time_constant = 1.0 / (2.0 * PI * bandwidth_mhz * 1e6);
+        excursion = excursion_mv * 1e-3;
+        tail_lag = tail_lag_ns * 1e-9;
+        tail_charge = tail_charge_pf * 1e-12;
 
         held = 0.0;
         line = 0.0;
+        gate = 0.0;
         awake = 0.0;
         enabled = 0.0;
+        en_rise = 0.0;
         woken = 1'b1;
         en_last = 1'b0;
         str_last = 1'b0;
@@ -110,18 +125,25 @@ module pomba_model (
             // buffer state at EN's rise
             awake = buf_en ? awake + STEP_NS : 0.0;
             if (en && !en_last)
-                woken = awake < AWAKE_TIME_CONSTANTS * time_constant * 1e9;
+                woken = awake < AWAKE_TIME_CONSTANTS * line_time_constant_ns;
 
-            // line: the share brings it to the precharge level, then a slew-limited first-order follower
-            enabled = en ? enabled + STEP_NS : 0.0;
+            // line: the share brings it to the precharge level, it moves on to its excursion, and settles from there once the buffer takes over
+            enabled = $realtime - en_rise;
+            target = held + follower_offset + (woken ? wake_offset : 0.0);
             if (!en)
                 line = 0.0;
             else if (enabled < precharge_ns)
                 line = precharge_v * enabled / precharge_ns;
+            else if (enabled < excursion_ns)
+                line = precharge_v + (target + excursion - precharge_v) * (enabled - precharge_ns) / (excursion_ns - precharge_ns);
+            else if (enabled < recovery_ns)
+                line = target + excursion;
             else
-                line = follow(line, held + follower_offset + (woken ? wake_offset : 0.0));
+                line = target + excursion * $exp((recovery_ns - enabled) / line_time_constant_ns);
 
-            tail_current = en ? tail(line) : 0.0;
+            // load tail: the channel lags the gate, and the charge that fills it flows through the source
+            gate = line + (gate - line) * $exp(-step / tail_lag);
+            tail_current = en ? tail(gate) + tail_charge * (line - gate) / tail_lag : 0.0;
             held_voltage = held;
             en_last = en;
             str_last = str;
@@ -133,15 +155,6 @@ module pomba_model (
         if ((hold - store_voltage_v) * (hold + change - store_voltage_v) < 0.0)
             return store_voltage_v;
         return hold + change;
-    endfunction
-
-    function automatic real follow(input real from, input real target);
-        real error, linear;
-        error = target - from;
-        linear = target - error * $exp(-step / time_constant);
-        if ($abs(linear - from) > slew_rate * step)
-            return from + (error > 0.0 ? slew_rate : -slew_rate) * step;
-        return linear;
     endfunction
 
 endmodule

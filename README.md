@@ -79,7 +79,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 | signoff/hold.toml | analog | DRC, LVS and extraction of the hold cell, its step as the switches open, and the open-dummy fault |
 | signoff/buffer.toml | analog | DRC, LVS and extraction of the buffer, and the follower's output step after a supply step |
 
-While designing, one testbench at one corner runs with `signoff sim signoff/pomba.toml BENCH --corner tt`, and `make crossed` runs the short testbenches at the corners that the specification's ranges allow beyond the three signed off (bench/crossed.toml). `make logic` runs the sequencer's testbench and reset test, and `make flow` takes the sequencer through OpenROAD. `make layout` draws the hold cell and buffer into build/layout/, and `make layout-plots` renders doc/hold.png and doc/buffer.png. `make datasheet-runs` followed by `make datasheet-plots` makes the datasheet's plots.
+While designing, one testbench at one corner runs with `signoff sim signoff/pomba.toml BENCH --corner tt`, and `make crossed` runs the short testbenches at the corners that the specification's ranges allow beyond the three signed off (bench/crossed.toml). `make logic` runs the sequencer's testbench and reset test, and `make flow` takes the sequencer through OpenROAD. `make layout` draws the hold cell and buffer into build/layout/, and `make layout-plots` renders doc/hold.png and doc/buffer.png. `make datasheet-runs` followed by `make datasheet-plots` makes the datasheet's plots. The datasheet's plots and the gm/ID plot of `make plots` need the Python package matplotlib, which `.ci/run` does not install, because CI makes no plots and no unit test draws one.
 
 ## Repository
 
