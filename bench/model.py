@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model testbench: block runs for the real-number model's parameters, a transistor droop run, and the model on the same sequence."""
 
+import argparse
 import math
 import os
 import re
@@ -415,7 +416,10 @@ def run_model(folder, values, waveform="model_droop"):
     return folder / waveform
 
 
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", action="store_true", help="the block runs and the model alone, without the transistor droop run")
+    blocks_only = parser.parse_args(argv).blocks
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     store = simulate("store", deck(STORE, "model store: reference, mirror, hold cell and buffer through a long store"),
@@ -436,14 +440,15 @@ def main():
                                  held=wake["hold_on_v"], bias=store["bias_voltage_v"], cascode=wake["cascode_on_v"], line=line,
                                  line_low=line - 1e-3, line_high=line + 1e-3, line_start=line - 2e-3, line_stop=line + 2e-3),
                     ["gm_id_per_v", "tail_current_ua"])
-    simulate("transistor_droop", deck(DROOP, "model droop run: the core through a store and 123 hold periods", code=code))
+    if not blocks_only:
+        simulate("transistor_droop", deck(DROOP, "model droop run: the core through a store and 123 hold periods", code=code))
 
     try:
         edge_waves = measure.read(folder / "edge")
         settling = line_settling(edge_waves)
         response = tail_response(edge_waves, edge["gm_id_per_v"], settling)
         values = parameters(store, leak, wake, edge, settling, response)
-        transistor = measure.droop(measure.read(folder / "transistor_droop"))
+        transistor = None if blocks_only else measure.droop(measure.read(folder / "transistor_droop"))
         transistor_wake = measure.wake(measure.read(folder / "transistor_wake"))
         waves = measure.read(run_model(folder, values))
         model = measure.droop(waves)
@@ -455,9 +460,12 @@ def main():
     print(f"trim_code = {code}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print(f"transistor_droop_pct = {transistor['droop_pct']:.5g}")
+    # the held node's larger leakage of the two, asleep and awake, from the transistors' operating points
+    print(f"leak_max_fa = {max(leak['leak_current_fa'], leak['leak_awake_current_fa']):.5g}")
     print(f"droop_pct = {model['droop_pct']:.5g}")
-    print(f"droop_error_pp = {droop_error_pp(model['droop_pct'], transistor['droop_pct']):.5g}")
+    if transistor:
+        print(f"transistor_droop_pct = {transistor['droop_pct']:.5g}")
+        print(f"droop_error_pp = {droop_error_pp(model['droop_pct'], transistor['droop_pct']):.5g}")
     print(f"refresh_error_pct = {refresh['error_pct']:.4g}")
     print(f"transistor_wake_ns = {transistor_wake['settle_ns']:.4g}")
     print(f"wake_settle_ns = {wake_up['settle_ns']:.4g}")
@@ -466,7 +474,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, FileNotFoundError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

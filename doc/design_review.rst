@@ -202,7 +202,7 @@ The revised plan and the first-cut circuits were read for what breaks once the c
      - The transistor droop at 70 C is set by the first EN's buffer state after the store, not by leakage, so a model built on leakage alone, or one that prints zero, would pass model_droop.
      - moderate
      - The model must reproduce the first EN's offset, and its droop equation gets a unit test of known leakage and capacitance.
-     - model_droop and droop_model; the leaky-switch fault, caught by droop and droop_model.
+     - model_droop and droop_model; the leaky-switch fault, caught by hold_leakage and droop_model.
    * - P5
      - A fault that patches only the schematic of a drawn cell leaves its extracted netlist untouched.
      - moderate
