@@ -26,8 +26,18 @@ build/rtl/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p build/rtl
 	LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
-build/rtl/sequencer.spice: build/rtl/sequencer.v tools/netlist_spice.py
-	$(PYTHON) tools/netlist_spice.py build/rtl/sequencer.v -o $@
+# each kit cell of the netlist extracted from its layout, so that the transistor runs see its junctions
+# and its own wiring; magic goes on past a cell that it cannot load, so the converter checks each file
+build/rtl/cells/.done: build/rtl/sequencer.v tools/netlist_spice.py tools/kit_cells.tcl
+	rm -rf build/rtl/cells
+	mkdir -p build/rtl/cells
+	cells=$$($(PYTHON) tools/netlist_spice.py --list-cells build/rtl/sequencer.v) && cd build/rtl/cells && \
+		CELLS="$$cells" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../../tools/kit_cells.tcl > extract.log 2>&1 < /dev/null
+	touch $@
+
+build/rtl/sequencer.spice: build/rtl/sequencer.v tools/netlist_spice.py build/rtl/cells/.done
+	$(PYTHON) tools/netlist_spice.py build/rtl/sequencer.v --extracted build/rtl/cells --wire-load -o $@
 
 layout: build/layout/hold.gds build/layout/buffer.gds
 

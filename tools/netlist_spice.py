@@ -2,6 +2,8 @@
 """Write a gate-level Verilog netlist of sky130_fd_sc_hd cells as a SPICE subcircuit in the kit's pin order.
 
     netlist_spice.py build/rtl/sequencer.v -o build/rtl/sequencer.spice
+    netlist_spice.py build/rtl/sequencer.v --list-cells
+    netlist_spice.py build/rtl/sequencer.v --extracted build/rtl/cells --wire-load -o build/rtl/sequencer.spice
 """
 
 import argparse
@@ -15,6 +17,13 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 POWER_PINS = ("VPWR", "VPB")
 GROUND_PINS = ("VGND", "VNB")
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+EXTRACTED_PREFIX = "extracted__"
+
+# estimated wiring, fitted to the routed sequencer's extracted nets (flow/flow.py, 6_final.spef):
+# 1.6 fF for one sink, 3.0 for three, 3.8 for four, 6 to 7 for five to seven
+WIRE_BASE_FF = 0.5
+WIRE_PER_SINK_FF = 1.0
 
 
 class NetlistError(Exception):
@@ -34,6 +43,10 @@ def read_cells(path):
         text = Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"cannot read the cell library {path}: {error.strerror}") from None
+    return parse_cells(text, path)
+
+
+def parse_cells(text, path):
     cells = {}
     current = None
     lines = []
@@ -308,8 +321,55 @@ def spice_name(bit):
     return re.sub(r"[^A-Za-z0-9_]", "_", bit.replace("[", "_").replace("]", ""))
 
 
-def convert(module, cells, power, ground, order=None):
-    """SPICE text of the module, its cell count and its transistor count."""
+def used_cells(module):
+    """The library cells that the conversion instantiates, the tie cell included where constants are used."""
+    used = {cell for cell, _, _, _ in module.instances}
+    if any(bit in ("1'b0", "1'b1") for _, _, pins, _ in module.instances for bit in pins.values()) \
+            or any(bit in ("1'b0", "1'b1") for pair in module.aliases for bit in pair):
+        used.add(TIE_CELL)
+    return sorted(used)
+
+
+def extracted_cells(folder, wanted, kit):
+    """{kit cell: (name, pins, transistor count, subcircuit text)} from Magic's extraction of each wanted cell.
+
+    Each subcircuit is renamed, so that it never stands in for the kit's own netlist of the cell."""
+    found = {}
+    for cell in wanted:
+        path = Path(folder) / f"{cell}.spice"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise NetlistError(f"cannot read the extracted cell {path}: {error.strerror}") from None
+        parsed = parse_cells(text, path)
+        if list(parsed) != [cell]:
+            raise NetlistError(f"{path} holds {', '.join(parsed) or 'no subcircuit'}, not {cell} alone")
+        pins, count = parsed[cell]
+        if cell in kit and pins != kit[cell][0]:
+            raise NetlistError(f"{path}: pins {' '.join(pins)} differ from the kit's {' '.join(kit[cell][0])}")
+        if count == 0:
+            raise NetlistError(f"{path}: {cell} has no transistor")
+        name = EXTRACTED_PREFIX + cell.removeprefix(KIT_PREFIX)
+        body = []
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                line = " ".join([words[0], name] + words[2:])
+            elif words and words[0].lower() == ".ends":
+                line = f".ends {name}"
+            elif words and words[0].lower() == ".end":
+                continue
+            body.append(line)
+        found[cell] = (name, pins, count, "\n".join(body).strip() + "\n")
+    return found
+
+
+def convert(module, cells, power, ground, order=None, names_of=None, wire_load=False):
+    """SPICE text of the module, its cell count and its transistor count.
+
+    names_of maps a kit cell to the subcircuit that stands for it; wire_load adds an estimated wire
+    capacitance to ground on every net."""
+    names_of = names_of or {}
     port_bits = []
     for port in module.ports:
         if port not in module.directions:
@@ -357,6 +417,7 @@ def convert(module, cells, power, ground, order=None):
     lines = [f".subckt {module.name} {power} {ground} " + " ".join(names[nets.find(bit)] for bit in port_bits)]
     labels = set()
     transistors = 0
+    pins_on = {}
 
     def place(cell, instance, nodes):
         nonlocal transistors
@@ -364,8 +425,11 @@ def convert(module, cells, power, ground, order=None):
         if label.casefold() in labels:
             raise NetlistError(f"instance name {instance} repeats after conversion to {label}")
         labels.add(label.casefold())
-        lines.append(f"{label} {' '.join(nodes)} {cell}")
+        lines.append(f"{label} {' '.join(nodes)} {names_of.get(cell, cell)}")
         transistors += cells[cell][1]
+        for node in nodes:
+            if node not in (power, ground):
+                pins_on[node] = pins_on.get(node, 0) + 1
 
     for cell, instance, pins, line in module.instances:
         if cell not in cells:
@@ -403,6 +467,11 @@ def convert(module, cells, power, ground, order=None):
             else:
                 nodes.append(unique(f"tie_{pin.lower()}_spare"))
         place(TIE_CELL, "tie", nodes)
+
+    if wire_load:
+        for node in sorted(pins_on):
+            load = WIRE_BASE_FF + WIRE_PER_SINK_FF * (pins_on[node] - 1)
+            lines.append(f"Cwire_{node} {node} {ground} {load:g}f")
     lines.append(f".ends {module.name}")
     return "\n".join(lines) + "\n", len(labels), transistors
 
@@ -429,6 +498,11 @@ def main(argv=None):
     parser.add_argument("--ports", help="subcircuit port order after the supplies, if not the module's own")
     parser.add_argument("--power", default="VDD", help="power port name (default VDD)")
     parser.add_argument("--ground", default="VSS", help="ground port name (default VSS)")
+    parser.add_argument("--list-cells", action="store_true", help="print the cells that the conversion uses, and stop")
+    parser.add_argument("--extracted", metavar="DIR",
+                        help="folder of the cells extracted from the kit's layouts, one CELL.spice each, "
+                             "which the subcircuit then instantiates and carries")
+    parser.add_argument("--wire-load", action="store_true", help="add an estimated wire capacitance on every net")
     args = parser.parse_args(argv)
     try:
         try:
@@ -444,14 +518,31 @@ def main(argv=None):
             raise NetlistError(f"{args.netlist} holds {len(modules)} modules: name one with --top")
         else:
             chosen = modules
+        if args.list_cells:
+            sys.stdout.write("".join(f"{cell}\n" for cell in used_cells(chosen[0])))
+            return 0
         cells = read_cells(args.cells or kit_path())
         order = args.ports.replace(",", " ").split() if args.ports else None
-        spice, count, transistors = convert(chosen[0], cells, args.power, args.ground, order)
-        source = f"* {chosen[0].name} from {args.netlist}: {count} cells, {transistors} transistors\n"
+        names_of, carried, view = {}, "", "the kit's netlists"
+        if args.extracted:
+            wanted = used_cells(chosen[0])
+            unknown = [cell for cell in wanted if cell not in cells]
+            if unknown:
+                raise NetlistError(f"cell {unknown[0]} is not in the kit's library")
+            extracted = extracted_cells(args.extracted, wanted, cells)
+            for cell, (name, pins, transistors, text) in extracted.items():
+                cells[cell] = (pins, transistors)
+                names_of[cell] = name
+                carried += "\n" + text
+            view = "the cells extracted from the kit's layouts"
+        spice, count, transistors = convert(chosen[0], cells, args.power, args.ground, order, names_of, args.wire_load)
+        wiring = ", estimated wire loads" if args.wire_load else ""
+        source = (f"* {chosen[0].name} from {args.netlist}: {count} cells, {transistors} transistors\n"
+                  f"* generated by tools/netlist_spice.py, {view}{wiring}\n")
         if args.output:
-            write_atomically(args.output, source + spice)
+            write_atomically(args.output, source + spice + carried)
         else:
-            sys.stdout.write(source + spice)
+            sys.stdout.write(source + spice + carried)
     except NetlistError as error:
         print(f"netlist_spice: error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,7 @@
+* stand-in for Magic's extraction of the cell
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+X2 Y A inner VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.088 ps=0.92 w=0.65 l=0.15
+X3 inner B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.088 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+.ends

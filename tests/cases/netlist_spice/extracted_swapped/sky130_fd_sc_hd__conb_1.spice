@@ -1,0 +1,5 @@
+* stand-in for Magic's extraction of the cell
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+X0 VPWR HI sky130_fd_pr__res_generic_po w=0.48 l=0.045
+X1 LO VGND sky130_fd_pr__res_generic_po w=0.48 l=0.045
+.ends
