@@ -17,6 +17,15 @@ read_verilog -sv rtl/sequencer.sv
 hierarchy -check -top sequencer
 synth -top sequencer -flatten
 
+# clock gating
+# Every register with a load enable gets its clock through a kit clock gate instead. The falling-edge
+# registers are first turned into rising-edge ones on an inverted clock, because the kit has no
+# clock gate for a clock that idles high, and their inverters are merged so that they share one gate.
+dfflegalize -cell {$_DFFE_PN0P_} 01 -cell {$_DFFE_PN1P_} 01 -cell {$_DFF_PN0_} 01 -cell {$_DFF_PN1_} 01
+opt_merge
+opt_clean
+clockgate -liberty $liberty {*}$avoid
+
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
 opt_clean -purge
