@@ -27,7 +27,7 @@ build/rtl/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 	LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
 # each kit cell of the netlist extracted from its layout, so that the transistor runs see its junctions
-# and its own wiring; magic goes on past a cell that it cannot load, so the converter checks each file
+# and its own wiring. Magic goes on past a cell that it cannot load, so the converter checks each file.
 build/rtl/cells/.done: build/rtl/sequencer.v tools/netlist_spice.py tools/kit_cells.tcl
 	rm -rf build/rtl/cells
 	mkdir -p build/rtl/cells

@@ -1,9 +1,9 @@
 POMBA datasheet
 ===============
 
-POMBA is a duty-cycled bias generator for the tail and cascode gates of a pulse-radio receiver, delivered as a hard macro in SKY130 on a 1.8 V supply that it shares with the digital baseband. A trimmed 10 uA constant-gm reference wakes for 5 of every 128 pulse periods. In the last two of them a cascoded replica of the receiver's tail device carries the mirrored reference current, and the replica's gate voltage, less the buffer's offset, is stored on a 4 pF MIM capacitor (C_TAIL). Through the 123 periods of hold the buffer wakes at each EN pulse and drives the tail line VTAIL, and the cascode line VCASC is held directly on 1 pF. Both lines are referred to VSS. The average supply current is 9.69 uA at typical conditions, and the held tail current moves by less than 2% between refreshes.
+POMBA is a duty-cycled bias generator for the tail and cascode gates of a pulse-radio receiver, delivered as a hard macro in SKY130 on a 1.8 V supply that it shares with the digital baseband. A trimmed 10 uA constant-gm reference wakes for 5 of every 128 pulse periods. In the last two of them a cascoded replica of the receiver's tail device carries the mirrored reference current, and the replica's gate voltage, less the buffer's offset, is stored on a 4 pF MIM capacitor (C_TAIL). Through the 123 periods of hold the buffer wakes at each EN pulse and drives the tail line VTAIL, and the cascode line VCASC is held directly on 1 pF. Both lines are referred to VSS. The average supply current is 9.91 uA at typical conditions with the 25 ns EN pulse of the operating conditions, and the held tail current moves by less than 2% between refreshes. The supply current grows with EN's width (`EN window`_).
 
-The macro contains a beta-multiplier reference with a 4-bit trim, a cascode bias mirror, the hold cell (replica, sample switches with half-size dummies, C_TAIL, C_CASC and C_BIAS), a cascoded follower buffer, the gating switches with a precharge reservoir, and a sequencer synthesised onto sky130_fd_sc_hd cells.
+The macro contains a beta-multiplier reference with a 4-bit trim, a cascode bias mirror, the hold cell (replica, sample switches with half-size dummies, C_TAIL, C_CASC and C_BIAS), a cascoded follower buffer, the gating switches with a precharge reservoir, and a sequencer synthesised onto sky130_fd_sc_hd cells. The sequencer gates the clock of every register that cannot change in a given period, so through most of the hold only its three lowest counter bits and its two clock gates are clocked.
 
 Operating conditions
 --------------------
@@ -130,6 +130,8 @@ EN window
 
 EN must be synchronous with CLK and may be high only between 20 ns and 250 ns after a rising edge. The store loop then has at least 250 ns to recover from the last EN before STR falls. The testbenches place a 25 ns pulse 100 ns after each rising edge. EN is allowed inside the store window as well, and the wake testbench includes such a pulse.
 
+The buffer draws 67 to 84 uA for as long as EN is high, so the supply current grows with EN's width. The supply current of `Electrical characteristics`_ holds for the 25 ns pulse. EN high for the whole window, from 20 to 250 ns after each rising edge, raises it to 37.20 uA at tt (supply_wide testbench, listed as unmet in signoff/pending).
+
 At EN's rise the gating block connects the buffer's output to VTAIL and, for about 2 ns, shares onto it a reservoir precharged to VDD, so the buffer only finishes a small step. While EN is low VTAIL is pulled to VSS. The tail current comes within 2% of its held value 15 ns after EN's rise (`Electrical characteristics`_, row wake_settle), so the receiver should not rely on its tail current earlier.
 
 Reset and power-up
@@ -147,9 +149,9 @@ Electrical characteristics
 
 The rows below are the specification's, followed by the project's own rows. Each figure is the worst over the three corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with resistors and capacitors high, ff_hot at 1.98 V and 70 C with them low) and over the temperatures that the row runs. Every core testbench first trims the reference at 1.8 V and 27 C, as production test does.
 
-The Netlist column names what was simulated. Extracted means that the hold cell and buffer were extracted from their layouts (Magic, capacitance only) and the reference, bias mirror, gating block and sequencer were simulated from their schematics with estimated wire loads. Schematic means schematics only, and model means the real-number model.
+The Netlist column names what was simulated. Extracted means that the hold cell and buffer were extracted from their layouts (Magic, capacitance only), and the reference, bias mirror and gating block were simulated from their schematics with estimated wire loads. Extracted with sequencer cells marks a whole-macro run, which adds the sequencer as its synthesised netlist, with every kit cell extracted from its own layout in Magic (junction areas and the cell's wiring) and an estimated wire load on every net between cells. Schematic means schematics only, and model means the real-number model.
 
-The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clone of commit 9560af6 with an empty HOME.
+The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clone of commit c5bc445 with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -207,14 +209,14 @@ The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clo
    * - droop
      - held tail current droop over 64 us, 70 C
      - 2%
-     - 0.22%
+     - 0.074%
      - ss_cold
      - extracted
      - A
    * - droop_stretch
      - droop, stretch goal
      - 0.5%
-     - 0.22%
+     - 0.074%
      - ss_cold
      - extracted
      - A
@@ -237,27 +239,27 @@ The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clo
      - 3.5%
      - 1.28%
      - tt
-     - extracted
+     - extracted with sequencer cells
      - A
    * - function
      - whole macro, tail current at every EN
      - 3.5%
      - 1.28%
-     - tt (ss_cold 0.84%, ff_hot 1.17%)
-     - extracted
+     - tt (ss_cold 0.86%, ff_hot 1.17%)
+     - extracted with sequencer cells
      - A
    * - supply_current
-     - average supply current over a cycle, loads excluded
+     - average supply current over a cycle, loads excluded, 25 ns EN
      - 10 uA
-     - 9.69 uA
+     - 9.91 uA
      - tt
-     - extracted
+     - extracted with sequencer cells
      - A
    * - model_droop
      - model against transistors on droop, 70 C
      - 0.3 pp
-     - 0.153 pp
-     - ss_cold
+     - 0.0047 pp
+     - tt
      - model and extracted
      - A
    * - logic_bench
@@ -284,14 +286,14 @@ The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clo
    * - flow_setup
      - sequencer setup slack, slow corner, 5% derate
      - 0 ns
-     - 247.7 ns
+     - 246.6 ns
      - slow corner
      - OpenROAD
      - A
    * - flow_hold
      - sequencer hold slack, fast corner, 5% derate
      - 0 ns
-     - 0.246 ns
+     - 0.146 ns
      - fast corner
      - OpenROAD
      - A
@@ -300,14 +302,14 @@ The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clo
      - 1.5%
      - 0.12%
      - ss_cold
-     - extracted
+     - extracted with sequencer cells
      - A
    * - powerup_ready
      - READY after the first STR's fall
      - after
-     - 249.7 ns after
+     - 249.4 ns after
      - ss_cold
-     - extracted
+     - extracted with sequencer cells
      - A
    * - trimmed_samples
      - trimmed current of each of 30 mismatch samples
@@ -319,9 +321,30 @@ The figures come from run A, which is ``.ci/run`` (``make test``) on a clean clo
    * - droop_model
      - the model's droop over 64 us, 70 C
      - 2%
-     - 0.065%
+     - 0.075%
      - ss_cold
      - model
+     - A
+   * - supply_current_wide
+     - average supply current over a cycle, EN from 20 to 250 ns after CLK's rise (open)
+     - 10 uA
+     - 37.20 uA
+     - tt
+     - extracted with sequencer cells
+     - A
+   * - model_wake
+     - model against transistors on wake-up after EN rises, 70 C
+     - 1.5 ns
+     - 0.78 ns
+     - tt
+     - model and extracted
+     - A
+   * - hold_leakage
+     - held node's leakage at 70 C, reference asleep and awake
+     - 275 fA
+     - 57.3 fA
+     - ff_hot
+     - extracted hold cell
      - A
    * - hold_step
      - hold cell's step as the switches open (signoff/hold.toml)
@@ -343,12 +366,12 @@ A limit without a sign is a maximum, except for the phase margin and the slacks,
 Reported and stretch figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reference current at the middle code (8) spreads from 7.64 uA (ss_cold) to 13.04 uA (ff_hot) before trim, which the trim range covers (`Production trim`_). Once trimmed, the reference moves by 27.04 to 27.10% of its 27 C value over 0 to 70 C, rising with temperature, and the held tail current follows it. The droop at 70 C, 0.22% at worst, meets the 0.5% stretch goal as well as the 2% limit.
+The reference current at the middle code (8) spreads from 7.64 uA (ss_cold) to 13.04 uA (ff_hot) before trim, which the trim range covers (`Production trim`_). Once trimmed, the reference moves by 27.04 to 27.10% of its 27 C value over 0 to 70 C, rising with temperature, and the held tail current follows it. The droop at 70 C, 0.074% at worst, meets the 0.5% stretch goal as well as the 2% limit.
 
 Typical behaviour
 ~~~~~~~~~~~~~~~~~
 
-The plots below come from run C, which is ``make datasheet-runs`` followed by ``make datasheet-plots`` on the circuits of run A. Each plot prints the command of its run at its foot. Run C's own figures at these conditions are 8.6 ns of wake-up, 0.048% of droop and 0.45% after the supply step.
+The plots below come from run C, which is ``make datasheet-runs`` followed by ``make datasheet-plots`` at commit 9560af6, whose analog blocks are those of run A. Its droop run used the droop testbench's earlier tolerance (reltol = 1e-3). Each plot prints the command of its run at its foot. Run C's own figures at these conditions are 8.6 ns of wake-up, 0.048% of droop and 0.45% after the supply step.
 
 .. figure:: trim.png
 

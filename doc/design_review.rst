@@ -168,6 +168,11 @@ The first transistor-level cut was simulated at the three corners on the schemat
      - minor
      - The cycle run uses a looser truncation-error bound and KLU, and the configurations run side by side.
      - CI time in each closing record.
+   * - C8
+     - The sequencer's kit cells were simulated without junctions or wiring, so supply_current read 9.69 uA. Extracted, it read 10.21 uA.
+     - moderate
+     - Kit cells extracted in Magic with estimated wire loads, and the idle registers' clocks gated.
+     - supply_current; the supply testbench.
 
 Review of the revised plan
 --------------------------

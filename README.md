@@ -26,9 +26,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes how a receiver 
 
 ## Results
 
-The rows below are the specification's, with the project's own rows after them. Each figure is the worst over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) and the temperatures that the row runs. The hold cell and buffer are simulated from their extracted layouts (Magic, capacitance only), and the reference, bias mirror, gating block and sequencer from their schematics with estimated wire loads. Every core testbench first trims the reference at 1.8 V and 27 C, as production test does. The model's rows compare the real-number model, with its parameters from block runs at the same corner, with a transistor droop run on the same netlists.
+The rows below are the specification's, with the project's own rows after them. Each figure is the worst over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) and the temperatures that the row runs. The hold cell and buffer are simulated from their extracted layouts (Magic, capacitance only), the reference, bias mirror and gating block from their schematics with estimated wire loads, and the sequencer from its synthesised netlist, with each kit cell extracted from its own layout in Magic and an estimated wire load on every net between cells. Every core testbench first trims the reference at 1.8 V and 27 C, as production test does. The model's rows compare the real-number model, with its parameters from block runs at the same corner, with a transistor droop run on the same netlists.
 
-Run A is `.ci/run` (`make test`) on a clean clone of commit 9560af6 with an empty HOME. It ended with SIGNOFF PASS for all three configurations, every planted fault caught.
+Run A is `.ci/run` (`make test`) on a clean clone of commit c5bc445 with an empty HOME. It ended with SIGNOFF PASS for the hold cell and buffer and SIGNOFF OPEN for the macro, whose one failing row stands in signoff/pending, and every planted fault was caught.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
@@ -38,29 +38,32 @@ Run A is `.ci/run` (`make test`) on a clean clone of commit 9560af6 with an empt
 | Reference start-up to within 1% | 1.0 us | 0.83 us | ss_cold, 70 C | schematic | A |
 | Held tail current just after STR falls, 30 mismatch samples | 1.5% | 1.01% | ss_cold, sample 30 | extracted hold and buffer | A |
 | Tail current within 2% after EN rises | 15 ns | 10.9 ns | ss_cold, 70 C | extracted hold and buffer | A |
-| Held tail current droop over 64 us, 70 C | 2% | 0.22% | ss_cold | extracted hold and buffer | A |
-| Droop, stretch goal | 0.5% | 0.22% | ss_cold | extracted hold and buffer | A |
+| Held tail current droop over 64 us, 70 C | 2% | 0.074% | ss_cold | extracted hold and buffer | A |
+| Droop, stretch goal | 0.5% | 0.074% | ss_cold | extracted hold and buffer | A |
 | Tail current 50 ns after a 100 mV supply step | 1% | 0.72% | ss_cold, 70 C | extracted hold and buffer | A |
 | Phase margin of the follower and the store loop | 60 deg | 77.5 deg | ff_hot, 0 C | extracted hold and buffer | A |
-| Whole macro, tail current at every EN, typical | 3.5% | 1.28% | tt | extracted hold and buffer | A |
-| Whole macro, tail current at every EN | 3.5% | 1.28% | tt (ss_cold 0.84%, ff_hot 1.17%) | extracted hold and buffer | A |
-| Average supply current over a cycle, loads excluded | 10 uA | 9.69 uA | tt | extracted hold and buffer | A |
-| Model against transistors on droop, 70 C | 0.3 pp | 0.153 pp | ss_cold | model, extracted hold and buffer | A |
+| Whole macro, tail current at every EN, typical | 3.5% | 1.28% | tt | extracted hold, buffer and sequencer cells | A |
+| Whole macro, tail current at every EN | 3.5% | 1.28% | tt (ss_cold 0.86%, ff_hot 1.17%) | extracted hold, buffer and sequencer cells | A |
+| Average supply current over a cycle, loads excluded, 25 ns EN | 10 uA | 9.91 uA | tt | extracted hold, buffer and sequencer cells | A |
+| Model against transistors on droop, 70 C | 0.3 pp | 0.0047 pp | tt | model, extracted hold and buffer | A |
 | Sequencer testbench failures | 0 | 0 | Icarus, source and synthesised netlist | logic | A |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus, source and synthesised netlist | logic | A |
 | Sequencer detailed-route violations | 0 | 0 | OpenROAD, slow and fast corners | routed sequencer | A |
-| Sequencer setup slack, 5% derate | 0 ns | 247.7 ns | slow corner | routed sequencer | A |
-| Sequencer hold slack, 5% derate | 0 ns | 0.246 ns | fast corner | routed sequencer | A |
-| First EN after power-up, RST_N released 1 us after the ramp (own row) | 1.5% | 0.12% | ss_cold | extracted hold and buffer | A |
-| READY after the first STR's fall (own row) | after | 249.7 ns after | ss_cold | extracted hold and buffer | A |
+| Sequencer setup slack, 5% derate | 0 ns | 246.6 ns | slow corner | routed sequencer | A |
+| Sequencer hold slack, 5% derate | 0 ns | 0.146 ns | fast corner | routed sequencer | A |
+| First EN after power-up, RST_N released 1 us after the ramp (own row) | 1.5% | 0.12% | ss_cold | extracted hold, buffer and sequencer cells | A |
+| READY after the first STR's fall (own row) | after | 249.4 ns after | ss_cold | extracted hold, buffer and sequencer cells | A |
+| Supply current with EN from 20 to 250 ns after CLK's rise (own row, open) | 10 uA | 37.20 uA | tt | extracted hold, buffer and sequencer cells | A |
 | Trimmed current of each of 30 mismatch samples (own row) | 9.5 to 10.5 uA | 9.75 to 10.24 uA | ss_cold | schematic | A |
-| Model's droop over 64 us, 70 C (own row) | 2% | 0.065% | ss_cold | model | A |
+| Model's droop over 64 us, 70 C (own row) | 2% | 0.075% | ss_cold | model | A |
+| Model against transistors on wake-up, 70 C (own row) | 1.5 ns | 0.78 ns | tt | model, extracted hold and buffer | A |
+| Held node's leakage at 70 C (own row) | 275 fA | 57.3 fA | ff_hot | extracted hold cell | A |
 | Hold cell's step as the switches open (hold.toml) | 0.22 mV | 0.05 mV | ff_hot | extracted hold cell | A |
 | Buffer's output 50 ns after a 100 mV supply step (buffer.toml) | 2.2 mV | 1.60 mV | ss_cold, 70 C | extracted buffer | A |
 
-The hold cell and buffer pass DRC in Magic and KLayout with no error and match their schematics in netgen (run A). The moving nets of the hold cell couple 0.18 fF to VHOLD in total, printed by the store testbench from the extracted netlist. Four planted faults in tests/faults/ are caught in run A: the open dummy by the hold cell's row, the leaky sample switch by droop and by the model's droop, the reference without its start-up path by start-up, and the sequencer without break-before-make by its testbench. The one row still open, the trim range at two crossed corners outside CI, is listed in signoff/pending, which `make test` prints.
+The hold cell and buffer pass DRC in Magic and KLayout with no error and match their schematics in netgen (run A). The moving nets of the hold cell couple 0.18 fF to VHOLD in total, printed by the store testbench from the extracted netlist. Four planted faults in tests/faults/ are caught in run A: the open dummy by the hold cell's row, the leaky sample switch by the held node's leakage and by the model's droop, the reference without its start-up path by start-up, and the sequencer without break-before-make by its testbench. The rows still open are listed in signoff/pending, which `make test` prints: the trim range at two crossed corners outside CI, and the supply current with EN high for its whole window.
 
-Run A took 67 minutes (4025 s), against the 30 minutes that CI aims at. The macro's configuration is nearly all of it (3963 s): 90 store runs with mismatch come first, then the three whole-macro runs of 33 to 40 CPU minutes each, and the faults follow them (460 s). The rows' order sets the testbenches' order, so the whole-macro runs start about 25 minutes in.
+Run A took 59 minutes (3549 s), against the 30 minutes that CI aims at. The macro's configuration is nearly all of it (3427 s, of which the faults took 274 s). Its testbench runs took about 318 minutes of one core each in all, measured as the span of each run's files: the three whole-macro runs 44, 44 and 52 minutes, the 90 store runs with mismatch 83, and the model, power-up, droop and wake testbenches 14 to 19 each. The rows' order sets the testbenches' order, so the whole-macro runs start first.
 
 ## Use
 
@@ -68,7 +71,7 @@ Two commands set up and check everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables, the synthesised sequencer netlist and the hold cell and buffer layouts, then runs the whole-macro cycle testbench at typical and prints its figures (about 30 to 40 minutes on one core) |
+| `make` | builds the gm/ID tables, the synthesised sequencer netlist with its kit cells extracted in Magic, and the hold cell and buffer layouts, then runs the whole-macro cycle testbench at typical and prints its figures (about 45 minutes on one core) |
 | `make test` | runs the unit tests, prints signoff/pending, and runs `signoff run` on each configuration in signoff/ side by side, with each run's time |
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification from the project's own testbenches, and ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its flow scripts under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` accepts while the design is being completed. `.ci/run` installs what CI needs and calls `make test`.
