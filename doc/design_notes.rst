@@ -43,7 +43,7 @@ Counter left reset half-loaded
    Releasing the counter's reset from the rising edge on which it also counts broke the flip-flops' removal time in the transistor netlist, and the counter jumped from 123 to 127 and skipped the store. The rising-edge registers now leave reset from a falling-edge register, half a period before the edge they sample on.
 
 Sequencer's charge left out of the supply current
-   The whole-macro testbenches took the sequencer's cells from the kit's SPICE netlists, which give no junction areas and no wiring, so the charge of the flip-flops' internal clock nodes was about half its real value and supply_current read 9.69 uA at tt. With every kit cell of the synthesised netlist extracted from its layout in Magic (tools/kit_cells.tcl) and an estimated load on every net between cells (0.5 fF and 1 fF for each further pin, fitted to the nets of the routed sequencer in the flow's 6_final.spef), the cycle testbench read 10.21 uA against 10 uA at tt (``signoff sim`` of the cycle testbench at tt, the previous sequencer's netlist in a scratch configuration), and the supply testbench gave the sequencer 0.85 uA and its output drivers 0.28 uA of 10.20 uA. Through the hold all fourteen registers were clocked every period, although only the three lowest counter bits change outside counts 120 to 0. Every other register now loads only in the periods where it can change, and synthesis turns those load enables into two kit clock gates (dlclkp_1), one for the rising-edge registers and one for the falling-edge registers on an inverted clock. The sequencer alone then draws 0.81 uA through the hold instead of 1.12 uA (scratch testbench with 60 fF on BUF_EN, tt), and the cycle testbench reads 9.91 uA (``signoff sim signoff/pomba.toml cycle --corner tt``). The worst hold slack in the flow fell from 0.25 to 0.15 ns. The extracted cells cost simulation time: the cycle testbench at tt took 36.6 CPU minutes with the previous sequencer on a lightly loaded machine, against about 26 with the kit's netlists, and 44 to 52 minutes a corner in a whole CI run.
+   The whole-macro testbenches took the sequencer's cells from the kit's SPICE netlists, which give no junction areas and no wiring, so the charge of the flip-flops' internal clock nodes was about half its real value and supply_current read 9.69 uA at tt. With every kit cell of the synthesised netlist extracted from its layout in Magic (tools/kit_cells.tcl) and an estimated load on every net between cells (0.5 fF and 1 fF for each further pin, fitted to the nets of the routed sequencer in the flow's 6_final.spef), the cycle testbench read 10.21 uA against 10 uA at tt (``signoff sim`` of the cycle testbench at tt, the previous sequencer's netlist in a scratch configuration), and the supply testbench gave the sequencer 0.85 uA and its output drivers 0.28 uA of 10.20 uA. Through the hold all fourteen registers were clocked every period, although only the three lowest counter bits change outside counts 120 to 0. Every other register now loads only in the periods where it can change, and synthesis turns those load enables into two kit clock gates (dlclkp_1), one for the rising-edge registers and one for the falling-edge registers on an inverted clock. The sequencer alone then draws 0.81 uA through the hold instead of 1.12 uA (scratch testbench with 60 fF on BUF_EN, tt), and the cycle testbench reads 9.91 uA (``signoff sim signoff/pomba.toml cycle --corner tt``). The worst hold slack in the flow fell from 0.25 to 0.15 ns. The extracted cells cost simulation time: the cycle testbench at tt took 36.6 CPU minutes with the previous sequencer while other runs shared the machine, against about 26 with the kit's netlists on a quiet one, and 44 to 52 minutes a corner in a whole CI run.
 
 Clock gates split by the falling-edge registers
    Yosys's dfflegalize, which turns the falling-edge registers into rising-edge ones, gave each register an inverter of its own on CLK, and clockgate then made one clock gate for each of them. The synthesis script merges the inverters (opt_merge, opt_clean) before clockgate, so the three falling-edge registers share one gate.
