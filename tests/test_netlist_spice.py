@@ -70,10 +70,7 @@ class KnownAnswer(unittest.TestCase):
 
 
 class Refusals(unittest.TestCase):
-    def refused(self, name, words):
-        self.refused_with(name, words)
-
-    def refused_with(self, name, words, *options):
+    def refused(self, name, words, *options):
         code, message, text, leftovers = run(name, *options)
         self.assertEqual(code, 1)
         self.assertIsNone(text, "a failed conversion must write nothing")
@@ -88,7 +85,7 @@ class Refusals(unittest.TestCase):
         self.refused("garbled.v", ["garbled.v:17", "cannot read"])
 
     def test_extracted_cell_with_pins_out_of_order(self):
-        self.refused_with("known.v", ["sky130_fd_sc_hd__inv_2.spice", "differ from the kit's"],
+        self.refused("known.v", ["sky130_fd_sc_hd__inv_2.spice", "differ from the kit's"],
                           "--extracted", str(CASES / "extracted_swapped"))
 
     def test_extracted_cell_missing(self):
@@ -96,7 +93,7 @@ class Refusals(unittest.TestCase):
             for path in (CASES / "extracted").glob("*.spice"):
                 if "inv_2" not in path.name:
                     (Path(folder) / path.name).write_text(path.read_text())
-            self.refused_with("known.v", ["sky130_fd_sc_hd__inv_2.spice", "cannot read the extracted cell"],
+            self.refused("known.v", ["sky130_fd_sc_hd__inv_2.spice", "cannot read the extracted cell"],
                               "--extracted", folder)
 
     def test_extracted_file_holding_another_cell(self):
@@ -104,7 +101,7 @@ class Refusals(unittest.TestCase):
             for path in (CASES / "extracted").glob("*.spice"):
                 (Path(folder) / path.name).write_text(path.read_text())
             (Path(folder) / "sky130_fd_sc_hd__inv_2.spice").write_text((CASES / "extracted" / "sky130_fd_sc_hd__nand2_1.spice").read_text())
-            self.refused_with("known.v", ["holds sky130_fd_sc_hd__nand2_1", "not sky130_fd_sc_hd__inv_2"],
+            self.refused("known.v", ["holds sky130_fd_sc_hd__nand2_1", "not sky130_fd_sc_hd__inv_2"],
                               "--extracted", folder)
 
     def test_pin_missing_from_an_instance(self):
